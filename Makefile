@@ -5,7 +5,7 @@ CONFIG := signoff/nevtik.toml
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: all build line test main signoff clean
+.PHONY: all build layout line test main signoff crossings mismatch clean
 
 all: build
 
@@ -16,8 +16,15 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # Rebuild the generated fixed line beside the committed one
-build: $(VENV)/.installed
+build: $(VENV)/.installed layout
 	$(VENV_PYTHON) tools/make_line.py build/line/fixed_line.py
+
+# Draw the generator and start-up into build/layout/ with KLayout's Python
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "layout: $(PYTHON_EXE) has no klayout module; set PYTHON_EXE" >&2; exit 1; }
+	$(PYTHON_EXE) layout/nevtik_core.py --out build/layout
 
 # Regenerate the committed fixed line from the typical schematic
 line: $(VENV)/.installed
@@ -29,6 +36,31 @@ test: $(VENV)/.installed
 # Run the whole circuit at typical and print X and the reading
 main: $(VENV)/.installed
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) main --corner tt
+
+# Run the short benches at the crossings of the specification's ranges
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := dcsweep stability startup oscillator main supply headroom settling
+CROSSING_CORNERS = $(shell sed -n 's/^name = "\([sf][sf]_[^"]*\)"/\1/p' $(CROSSINGS) | paste -sd, -)
+CROSSINGS_JOBS ?= 4
+
+crossings: $(VENV)/.installed
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic -j $(CROSSINGS_JOBS) --out build/crossings; \
+	status=$$?; \
+	$(VENV_PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > build/crossings/table.md || status=1; \
+	echo "crossings: table in build/crossings/table.md, signoff's rows in build/crossings/spec/table.md"; \
+	exit $$status
+
+# Run the accuracy row over many mismatch seeds
+MISMATCH_JOBS ?= 3
+MISMATCH_SAMPLES := tt:100 ss_cold:30 ff_hot:30
+
+mismatch: $(VENV)/.installed
+	for run in $(MISMATCH_SAMPLES); do \
+		corner=$${run%%:*}; samples=$${run##*:}; \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) accuracy --schematic --samples $$samples --corner $$corner -j $(MISMATCH_JOBS) --out build/mismatch/$$corner || exit 1; \
+	done
+	$(VENV_PYTHON) tools/mismatch_table.py build/mismatch tt ss_cold ff_hot > build/mismatch/table.md
+	@echo "mismatch: table in build/mismatch/table.md"
 
 signoff: $(VENV)/.installed
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)

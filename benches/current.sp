@@ -5,19 +5,23 @@ Nevtik supply current over whole periods
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdda 10
 
-* SEL low for fast mode, high from 140 us for fine mode
-vsel seldrv 0 pwl(0 0 140u 0 140.002u {vdd})
+* SEL low for fast mode, high from 220 us for fine mode
+vsel seldrv 0 pwl(0 0 220u 0 220.002u {vdd})
 rsel seldrv sel 1k
 
 xdut vdda 0 sel osc nevtik_analog
 cosc osc 0 10f
+
+* Hold reltol at 1e-4, because at the default of 1e-3 the X of a single
+* period scatters by up to 0.5 C at ff, 125 C
+.options reltol=1e-4
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(sel) i(vsup)
-tran 20n 450u
+tran 20n 530u
 let idd = -i(vsup)
 wrdata current_wave.txt v(osc) v(sel) idd
 .endc

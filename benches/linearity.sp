@@ -5,12 +5,16 @@ Nevtik X against temperature at typical
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdda 10
 
-* SEL low for fast mode, high from 140 us for fine mode
-vsel seldrv 0 pwl(0 0 140u 0 140.002u {vdd})
+* SEL low for fast mode, high from 220 us for fine mode
+vsel seldrv 0 pwl(0 0 220u 0 220.002u {vdd})
 rsel seldrv sel 1k
 
 xdut vdda 0 sel osc nevtik_analog
 cosc osc 0 10f
+
+* Hold reltol at 1e-4, because at the default of 1e-3 the X of a single
+* period scatters by up to 0.5 C at ff, 125 C
+.options reltol=1e-4
 
 .control
 set num_threads=1
@@ -21,7 +25,7 @@ save v(osc) v(sel)
 * run both modes at each temperature
 foreach celsius -40 -25 -10 5 20 27 35 50 65 85 105 125
   option temp=$celsius
-  tran 20n 600u
+  tran 20n 680u
   wrdata linearity_{$celsius}.txt v(osc) v(sel)
   destroy all
 end

@@ -5,20 +5,24 @@ Nevtik whole circuit in both modes
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdda 10
 
-* SEL from the counter, low out of reset and high for fine mode from 140 us
-vsel seldrv 0 pwl(0 0 140u 0 140.002u {vdd})
+* SEL from the counter, low out of reset and high for fine mode from 220 us
+vsel seldrv 0 pwl(0 0 220u 0 220.002u {vdd})
 rsel seldrv sel 1k
 
 * macro and the synchroniser's input as OSC load
 xdut vdda 0 sel osc nevtik_analog
 cosc osc 0 10f
 
+* Hold reltol at 1e-4, because at the default of 1e-3 the X of a single
+* period scatters by up to 0.5 C at ff, 125 C
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc) v(sel) v(xdut.vcap)
-tran 20n 600u
+tran 20n 680u
 wrdata main_wave.txt v(osc) v(sel) v(xdut.vcap)
 .endc
 .end

@@ -14,14 +14,25 @@ from nevtik.measure import (  # noqa: E402
     first_rise,
     mean_over_periods,
     ratio_in_window,
+    settling_time,
 )
 
 # Fast mode is read from this time on, after the power-up transient
-FAST_FROM = 60e-6
+# X settles within 0.1 C by 95 us at every corner and crossing (settling note)
+FAST_FROM = 110e-6
 
 # Temperatures of the sweeps, as the decks run them
 LINEARITY_C = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 85, 105, 125)
 ACCURACY_C = (-40, 0, 27, 85, 125)
+
+# Windows stop this long before a change of SEL or supply
+# The 3C switch and the supply ramp disturb the period in progress, and its
+# induced edge can come a few ns ahead of the event's own mid-level crossing.
+EVENT_GUARD = 1e-6
+WINDOW_LEAD = 100e-9
+
+# Settling band of fast-mode X, in degrees
+SETTLING_C = 0.1
 
 # Supply bench levels
 SUPPLY_LOW = 1.62
@@ -45,13 +56,15 @@ def figure(name, value):
 
 def fine_start(time, osc, threshold, sel_rise):
     # Skip the first whole period after SEL rises, as the counter does
+    # The window opens just ahead of the next rise, so that the rise itself
+    # keeps the sample before it and still counts as a crossing.
     first = first_rise(time, osc, threshold, after=sel_rise)
-    return first_rise(time, osc, threshold, after=first + 1e-9)
+    return first_rise(time, osc, threshold, after=first + 1e-9) - WINDOW_LEAD
 
 
 def mode_ratios(time, osc, sel, threshold):
     sel_rise = first_rise(time, sel, threshold)
-    x_fast = ratio_in_window(time, osc, threshold, start=FAST_FROM, stop=sel_rise)
+    x_fast = ratio_in_window(time, osc, threshold, start=FAST_FROM, stop=sel_rise - EVENT_GUARD)
     x_fine = ratio_in_window(time, osc, threshold, start=fine_start(time, osc, threshold, sel_rise))
     return x_fast, x_fine, sel_rise
 
@@ -65,7 +78,7 @@ def main_bench():
 
     # Check that OSC is high while VCAP rises
     x_fast, x_fine, sel_rise = mode_ratios(time, osc, sel, threshold)
-    phases = check_polarity(time, osc, vcap, threshold, start=FAST_FROM, stop=sel_rise)
+    phases = check_polarity(time, osc, vcap, threshold, start=FAST_FROM, stop=sel_rise - EVENT_GUARD)
     print(f"polarity checked over {phases} phases", flush=True)
 
     # Read each mode with the fixed line and no correction
@@ -85,6 +98,15 @@ def startup_bench():
     figure("t_start_us", startup_time(time, traces["v(osc)"], threshold, ramp_start=0.0) * 1e6)
 
 
+def settling_bench():
+    threshold = corner_value("VDD") / 2
+    time, traces = read_wrdata(run_file("settling_wave.txt"), ["v(osc)"])
+    tolerance = SETTLING_C * load_line().slope
+    settle, settled = settling_time(time, traces["v(osc)"], threshold, tolerance, ramp_start=0.0)
+    figure("settle_us", settle * 1e6)
+    figure("x_settled", settled)
+
+
 def current_bench():
     threshold = corner_value("VDD") / 2
     time, traces = read_wrdata(run_file("current_wave.txt"), ["v(osc)", "v(sel)", "idd"])
@@ -92,7 +114,7 @@ def current_bench():
 
     # Average over whole periods of each mode
     sel_rise = first_rise(time, sel, threshold)
-    fast = mean_over_periods(time, idd, osc, threshold, start=FAST_FROM, stop=sel_rise)
+    fast = mean_over_periods(time, idd, osc, threshold, start=FAST_FROM, stop=sel_rise - EVENT_GUARD)
     fine = mean_over_periods(time, idd, osc, threshold, start=fine_start(time, osc, threshold, sel_rise))
     figure("idd_fast_ua", fast * 1e6)
     figure("idd_fine_ua", fine * 1e6)
@@ -151,9 +173,11 @@ def supply_bench():
     sel_rise = first_rise(time, sel, threshold)
 
     # Compare X before and after each step
-    fast_low = ratio_in_window(time, osc, threshold, start=FAST_FROM, stop=step_up)
-    fast_high = ratio_in_window(time, osc, threshold, start=fine_start(time, osc, threshold, step_up), stop=sel_rise)
-    fine_high = ratio_in_window(time, osc, threshold, start=fine_start(time, osc, threshold, sel_rise), stop=step_down)
+    fast_low = ratio_in_window(time, osc, threshold, start=FAST_FROM, stop=step_up - EVENT_GUARD)
+    fast_high = ratio_in_window(time, osc, threshold, start=fine_start(time, osc, threshold, step_up),
+                                stop=sel_rise - EVENT_GUARD)
+    fine_high = ratio_in_window(time, osc, threshold, start=fine_start(time, osc, threshold, sel_rise),
+                                stop=step_down - EVENT_GUARD)
     fine_low = ratio_in_window(time, osc, threshold, start=fine_start(time, osc, threshold, step_down))
     slope = load_line().slope
     shifts = [(fast_high - fast_low) / slope, (fine_high - fine_low) / slope]
@@ -169,6 +193,7 @@ BENCHES = {
     "main": main_bench,
     "startup": startup_bench,
     "current": current_bench,
+    "settling": settling_bench,
 }
 
 

@@ -11,13 +11,25 @@ rsup vsup vdda 10
 * broken inside the cell, so this deck includes the generator's schematic
 * itself and stays on the schematic once the cell is drawn.
 xcore vdda 0 pg pg2 nb iptat iref ve1 vr1 vr2 taila tailb nevtik_generator_core
-xcla vdda 0 ve1 vr1 pga taila nevtik_clamp
-xclb vdda 0 ve1 vr2 pgb tailb nevtik_clamp
+xcla vdda 0 ve1 vr1 pga taila nevtik_clamp_a
+xclb vdda 0 ve1 vr2 pgb tailb nevtik_clamp_b
 xstart vdda 0 pg nb nevtik_startup
 vinja pg pga dc 0 ac 0
 iinja 0 pg dc 0 ac 0
 vinjb pg2 pgb dc 0 ac 0
 iinjb 0 pg2 dc 0 ac 0
+
+* estimated wire loads of the drawn cell
+* The cell's schematic carries none, because its layout is extracted, so the
+* deck adds them on the nets it reaches. PG runs to every source.
+cwpg pg 0 20f
+cwpg2 pg2 0 10f
+cwnb nb 0 10f
+cwve1 ve1 0 5f
+cwvr1 vr1 0 5f
+cwvr2 vr2 0 5f
+cwtaila taila 0 3f
+cwtailb tailb 0 3f
 
 * integrator inputs as loads
 vliptat iptat 0 0.9

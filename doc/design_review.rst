@@ -62,3 +62,33 @@ The plan was reviewed before design started, by reviewers who had only the speci
      - serious
      - Not built yet. The counter must hold off its first conversion until the generator has settled, the time from supply and reset to the first valid reading must be specified, and that first reading must be checked against the settled one on transistors at every corner.
      - first_conversion and counter in pending
+   * - 11
+     - Start-up margin was thinnest slow, hot and at low supply: 38.7 µs at ss, 1.62 V, 125 °C with resistors and capacitors low, against 16 µs to 21 µs at the sign-off corners and a limit of 50 µs. Tail A sat at 15 mV there, in deep triode at a fifth of its current, so clamp A slewed its load gates slowly and PG undershot. Layout wiring of 50 fF on PG and 20 fF on PG2 added only 0.2 µs.
+     - serious
+     - Clamp A has its own pair of W/L 1 (same 1024 µm²) and tail A is six times NB. The worst start-up over the sign-off corners and the 16 crossings is now 29.0 µs at ss_cold, and the worst phase margin 53.5°. The rerun on the extracted cells at the crossings was not made.
+     - startup_time at every corner, the crossing record and its extracted rerun in doc/notes, doc/notes/generator-tail-a.md
+   * - 12
+     - The supply step at ss with resistors and capacitors low, 27 °C, read 0.44 °C against 0.5 °C. Part of it was numerical, because at ngspice's default reltol the X of single periods scatters by up to 0.5 °C.
+     - serious
+     - The whole-circuit benches run at reltol 1e-4. The remaining shift, 0.40 °C in fast mode at that case (make crossings), is the charge of the IPTAT pin against a dump level that does not track the trip points. It meets the limit at every corner and crossing, so the integrator is unchanged.
+     - supply_step at every corner, the crossing record, doc/notes/supply-step.md
+   * - 13
+     - The supply bench's step, SEL and step-back times were fixed in microseconds, so a fine period near 85 µs left no whole period and the bench stopped.
+     - moderate
+     - The bench reads the corner's fast period in a short first run and places the steps and SEL in whole periods of it. Every window also stops 1 µs before the event that ends it, because the 3C switch and the supply ramp disturb the period in progress.
+     - supply_step at every corner and crossing
+   * - 14
+     - dcsweep read IPTAT only and swept up only, so a zero state of the R2 loop would have passed.
+     - moderate
+     - The figure is the least of IPTAT and the R2 copy in IREF (IREF less half of IPTAT, read at 0 V sources in the two ports) over an up-sweep, a down-sweep and a release from the off state (PG and PG2 at VDDA, NB at 0). With the injector disconnected in a scratch copy it reads 1e-6 µA, so the release finds a zero state where there is one.
+     - no_zero_state in both configurations, the crossing record
+   * - 15
+     - X settled slowly after power-up, and the benches read fast mode from a fixed 60 µs.
+     - serious
+     - Fast-mode X settles within 0.1 °C by 94.4 µs at the slowest corner (ss_cold). Fast mode is now read from 110 µs and SEL rises at 220 µs. The counter's hold-off comes from the same record.
+     - doc/notes/settling.md, first_conversion (pending)
+   * - 16
+     - Tail A sat below saturation (0.07 V at tt, 0.02 V at ff_hot) and could collapse at hot crossings.
+     - moderate
+     - The change of finding 11 lifts tail A to 0.16 V at tt and 0.07 V at ff_hot. It is still below saturation at 125 °C, where clamp A's current follows VE1, and every row is met at every corner and crossing.
+     - the headroom ledger at every corner and crossing in doc/notes/headroom.md

@@ -20,6 +20,7 @@ from .measure import (
     first_rise,
     mean_over_periods,
     ratio_in_window,
+    settling_time,
     window,
 )
 from .wavefile import read_wrdata
@@ -41,6 +42,7 @@ __all__ = [
     "ratio_from_waveform",
     "ratio_in_window",
     "read_wrdata",
+    "settling_time",
     "startup_time",
     "window",
     "worst",

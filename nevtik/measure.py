@@ -120,3 +120,34 @@ def best_fit_nonlinearity(temps, xs) -> tuple[float, float]:
     # Express the worst residual in degrees
     residuals = xs - (offset + slope * temps)
     return slope, float(np.max(np.abs(residuals)) / slope)
+
+
+def settling_time(time, osc, threshold, tolerance, settled_periods=4, ramp_start=0.0) -> tuple[float, float]:
+    tolerance = _finite_number(tolerance, "tolerance")
+    if not tolerance > 0.0:
+        raise ReadoutError(f"tolerance must be positive, got {tolerance}")
+    ramp_start = _finite_number(ramp_start, "ramp_start")
+    if isinstance(settled_periods, bool) or not isinstance(settled_periods, (int, np.integer)) or settled_periods < 1:
+        raise ReadoutError(f"settled_periods must be a whole number of at least 1, got {settled_periods!r}")
+
+    # Take X of every whole period after the ramp starts
+    periods = [period for period in period_stats(time, osc, threshold) if period.rise >= ramp_start]
+    if len(periods) < settled_periods + 1:
+        raise ReadoutError(
+            f"settling needs at least {settled_periods + 1} whole periods after {ramp_start:g} s, "
+            f"the record has {len(periods)}"
+        )
+    ratios = np.array([period.t_low / period.t_high for period in periods])
+
+    # Settle on the last periods, summed phase by phase
+    tail = periods[-settled_periods:]
+    settled = sum(period.t_low for period in tail) / sum(period.t_high for period in tail)
+
+    # Find the last period outside the band
+    outside = np.flatnonzero(np.abs(ratios - settled) > tolerance)
+    if outside.size == 0:
+        return periods[0].rise - ramp_start, float(settled)
+    last = int(outside[-1])
+    if last >= len(periods) - settled_periods:
+        raise ReadoutError(f"X has not settled within {tolerance:g} by the end of the record")
+    return periods[last].end - ramp_start, float(settled)

@@ -14,14 +14,43 @@ XM1 N1 GATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=36 l=14 ad=10.44 as=10.44 pd=72.
 XM2 OUT GATE N1 VDDA sky130_fd_pr__pfet_01v8 w=36 l=14 ad=10.44 as=10.44 pd=72.58 ps=72.58
 .ends nevtik_load_unit
 
-* Clamp amplifier
-* Equalises INP and INN. OUT falls when INP rises above INN.
-.subckt nevtik_clamp VDDA VSSA INP INN OUT TAIL
+* Clamp amplifiers
+* Each equalises INP and INN. OUT falls when INP rises above INN. Each input
+* device is four in series, 1024 um^2 in all, which keeps the offset near
+* 0.17 mV.
+
+* Clamp A, between VE1 and VR1
+.subckt nevtik_clamp_a VDDA VSSA INP INN OUT TAIL
 
 * input pair, nfet_01v8_lvt in weak inversion
-* 1024 um^2 a device keeps the offset near 0.17 mV. W/L of 1/4 lowers TAIL,
-* which OUT must clear, to about 0.14 V in clamp A and 0.22 V in clamp B at
-* ss, -40 C.
+* W/L of 1 keeps VGS low enough that tail A stays out of deep triode at 125 C,
+* where VE1 falls to 0.49 V. At W/L 1/4 the tail sank to 15 mV and a fifth of
+* its current, and the slow clamp stretched the start-up at ss, 1.62 V, 125 C.
+* OUT still clears TAIL by 0.12 V at ss, -40 C.
+XMI1A OUT INP I1A VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI1B I1A INP I1B VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI1C I1B INP I1C VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI1D I1C INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI2A DIODE INN I2A VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI2B I2A INN I2B VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI2C I2B INN I2C VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI2D I2C INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* loads
+* W/L per current is close to that of the PTAT sources at clamp A's 0.75 uA a
+* side, so OUT sits where PG must. Two w=36 l=14 devices in series give each
+* load 1008 um^2 and a sigma(VT) of 0.18 mV, and moderate inversion scales that
+* down at the clamp's input.
+XML1 VDDA DIODE OUT nevtik_load_unit
+XML2 VDDA DIODE DIODE nevtik_load_unit
+
+.ends nevtik_clamp_a
+
+* Clamp B, between VE1 and VR2
+.subckt nevtik_clamp_b VDDA VSSA INP INN OUT TAIL
+
+* input pair, nfet_01v8_lvt in weak inversion
+* W/L of 1/4 keeps loop B's gain, and with it its phase margin, where it was.
 XMI1A OUT INP I1A VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMI1B I1A INP I1B VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMI1C I1B INP I1C VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -31,19 +60,11 @@ XMI2B I2A INN I2B VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=
 XMI2C I2B INN I2C VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMI2D I2C INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* loads
-* W/L per current is close to that of the PTAT sources at clamp A's 1 uA a
-* side, so OUT sits where PG must. Two w=36 l=14 devices in series give each
-* load 1008 um^2 and a sigma(VT) of 0.18 mV, and moderate inversion scales that
-* down at the clamp's input.
+* loads, as in clamp A
 XML1 VDDA DIODE OUT nevtik_load_unit
 XML2 VDDA DIODE DIODE nevtik_load_unit
 
-* wire loads, 3 fF each
-CWO OUT VSSA 3f
-CWD DIODE VSSA 3f
-CWT TAIL VSSA 3f
-.ends nevtik_clamp
+.ends nevtik_clamp_b
 
 
 * Core
@@ -66,8 +87,60 @@ XQ2H VSSA VSSA VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * pole of VR2 and the clamp's input capacitance above loop B's crossover.
 * R2's length makes X straightest over -40 to 125 C in the typical sweep of the
 * whole circuit, because the kit's pnp bows VBE1 more than the ideal equation.
-XR1 VR1 VE2 VSSA sky130_fd_pr__res_high_po w=1 l=164
-XR2 VR2 VSSA VSSA sky130_fd_pr__res_high_po w=1 l=1930
+* Both are equal 41 um segments, interleaved in one row so that their ratio
+* holds under a gradient. R2 is 47 segments, not 47.07, because a shorter piece
+* would carry a whole contact head and break the ratio of identical units.
+XR1_1 VR1 R1_1 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR1_2 R1_1 R1_2 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR1_3 R1_2 R1_3 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR1_4 R1_3 VE2 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_1 VR2 R2_1 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_2 R2_1 R2_2 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_3 R2_2 R2_3 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_4 R2_3 R2_4 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_5 R2_4 R2_5 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_6 R2_5 R2_6 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_7 R2_6 R2_7 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_8 R2_7 R2_8 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_9 R2_8 R2_9 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_10 R2_9 R2_10 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_11 R2_10 R2_11 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_12 R2_11 R2_12 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_13 R2_12 R2_13 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_14 R2_13 R2_14 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_15 R2_14 R2_15 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_16 R2_15 R2_16 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_17 R2_16 R2_17 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_18 R2_17 R2_18 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_19 R2_18 R2_19 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_20 R2_19 R2_20 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_21 R2_20 R2_21 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_22 R2_21 R2_22 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_23 R2_22 R2_23 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_24 R2_23 R2_24 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_25 R2_24 R2_25 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_26 R2_25 R2_26 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_27 R2_26 R2_27 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_28 R2_27 R2_28 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_29 R2_28 R2_29 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_30 R2_29 R2_30 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_31 R2_30 R2_31 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_32 R2_31 R2_32 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_33 R2_32 R2_33 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_34 R2_33 R2_34 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_35 R2_34 R2_35 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_36 R2_35 R2_36 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_37 R2_36 R2_37 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_38 R2_37 R2_38 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_39 R2_38 R2_39 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_40 R2_39 R2_40 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_41 R2_40 R2_41 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_42 R2_41 R2_42 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_43 R2_42 R2_43 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_44 R2_43 R2_44 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_45 R2_44 R2_45 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_46 R2_45 R2_46 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XR2_47 R2_46 VSSA VSSA sky130_fd_pr__res_high_po w=1 l=41
 
 * PTAT sources
 * Each unit (W/L 0.28, 597 um^2) runs at 0.25 uA in moderate inversion, with
@@ -110,9 +183,10 @@ XMP5 NB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps
 XMNB NB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp tails
-* Tail A is eight times NB, about 2 uA, so that loop A crosses over near 28 kHz
-* at tt against the 37 pF of source gates on PG. Tail B is a quarter of that.
-XMTA TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Tail A is six times NB, about 1.5 uA, so that loop A crosses over near 41 kHz
+* at tt against the 37 pF of source gates on PG and keeps about 54 degrees at
+* ss, -40 C. Tail B is a third of that.
+XMTA TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMTB TAILB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode bias
@@ -155,22 +229,44 @@ XCM PG2 NZ sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * VBE1, and that charge leaves only through R2. This capacitor to VDDA keeps
 * PG2 near mid-supply, below the source's threshold, until clamp B runs.
 XCH VDDA PG2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XRZ NZ VR2 VSSA sky130_fd_pr__res_high_po w=1 l=1230
 
-* wire loads, 5 fF on short nets and 20 fF on PG, which runs to every source
-CWPG PG VSSA 20f
-CWPG2 PG2 VSSA 10f
-CWPC PC VSSA 10f
-CWNB NB VSSA 10f
-CWE1 VE1 VSSA 5f
-CWE2 VE2 VSSA 5f
-CWR1 VR1 VSSA 5f
-CWR2 VR2 VSSA 5f
+* RZ, a serpentine of the same segments
+XRZ_1 NZ RZ_1 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_2 RZ_1 RZ_2 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_3 RZ_2 RZ_3 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_4 RZ_3 RZ_4 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_5 RZ_4 RZ_5 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_6 RZ_5 RZ_6 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_7 RZ_6 RZ_7 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_8 RZ_7 RZ_8 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_9 RZ_8 RZ_9 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_10 RZ_9 RZ_10 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_11 RZ_10 RZ_11 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_12 RZ_11 RZ_12 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_13 RZ_12 RZ_13 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_14 RZ_13 RZ_14 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_15 RZ_14 RZ_15 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_16 RZ_15 RZ_16 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_17 RZ_16 RZ_17 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_18 RZ_17 RZ_18 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_19 RZ_18 RZ_19 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_20 RZ_19 RZ_20 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_21 RZ_20 RZ_21 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_22 RZ_21 RZ_22 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_23 RZ_22 RZ_23 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_24 RZ_23 RZ_24 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_25 RZ_24 RZ_25 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_26 RZ_25 RZ_26 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_27 RZ_26 RZ_27 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_28 RZ_27 RZ_28 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_29 RZ_28 RZ_29 VSSA sky130_fd_pr__res_high_po w=1 l=41
+XRZ_30 RZ_29 VR2 VSSA sky130_fd_pr__res_high_po w=1 l=41
+
 .ends nevtik_generator_core
 
 
 .subckt nevtik_generator VDDA VSSA PG NB IPTAT IREF
 XCORE VDDA VSSA PG PG2 NB IPTAT IREF VE1 VR1 VR2 TAILA TAILB nevtik_generator_core
-XCLA VDDA VSSA VE1 VR1 PG TAILA nevtik_clamp
-XCLB VDDA VSSA VE1 VR2 PG2 TAILB nevtik_clamp
+XCLA VDDA VSSA VE1 VR1 PG TAILA nevtik_clamp_a
+XCLB VDDA VSSA VE1 VR2 PG2 TAILB nevtik_clamp_b
 .ends nevtik_generator

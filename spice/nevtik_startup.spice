@@ -14,7 +14,4 @@ XMS KICK NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 
 * injector pulls PG low while the core is off
 XMI PG KICK VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-CWK KICK VSSA 3f
 .ends nevtik_startup
