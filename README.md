@@ -34,7 +34,7 @@ whatever the capacitor, the trip points and the loop delay are, and X is nearly 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nevtik.toml` on the schematic, with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low). Nothing is extracted or modelled yet. Rows that are not met or not built yet stand in `signoff/pending`, which CI prints.
+Every figure below comes from `signoff run signoff/nevtik.toml` on the schematic, with junction areas and estimated wire loads, at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low). The figures below are from the last landing, before the generator and start-up were drawn. Those two cells are now simulated from their extracted layouts (signoff/nevtik_core.toml judges their DRC, LVS and no_zero_state), and the table has not yet been refreshed from a sign-off run of the drawn cells. The stability bench stays on the generator's schematic, because it breaks the loops inside the cell. Nothing is modelled yet. Rows that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
