@@ -5,7 +5,7 @@ CONFIG := signoff/nevtik.toml
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: all build layout line test main signoff crossings mismatch clean
+.PHONY: all build layout line test main signoff crossings crossings-extracted mismatch clean
 
 all: build
 
@@ -37,6 +37,9 @@ test: $(VENV)/.installed
 main: $(VENV)/.installed
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) main --corner tt
 
+comma := ,
+space := $(empty) $(empty)
+
 # Run the short benches at the crossings of the specification's ranges
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := dcsweep stability startup oscillator main supply headroom settling
@@ -48,6 +51,16 @@ crossings: $(VENV)/.installed
 	status=$$?; \
 	$(VENV_PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > build/crossings/table.md || status=1; \
 	echo "crossings: table in build/crossings/table.md, signoff's rows in build/crossings/spec/table.md"; \
+	exit $$status
+
+# Run the generator and start-up benches on the drawn cells at the crossings
+EXTRACTED_BENCHES := startup dcsweep headroom
+
+crossings-extracted: $(VENV)/.installed layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSINGS) $(EXTRACTED_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSINGS_JOBS) --out build/crossings_extracted; \
+	status=$$?; \
+	$(VENV_PYTHON) tools/crossings_table.py build/crossings_extracted $(CROSSINGS) $(subst $(space),$(comma),$(EXTRACTED_BENCHES)) > build/crossings_extracted/table.md || status=1; \
+	echo "crossings-extracted: table in build/crossings_extracted/table.md"; \
 	exit $$status
 
 # Run the accuracy row over many mismatch seeds

@@ -1,5 +1,8 @@
 Nevtik headroom of the generator and the sink in the running loop
-.include $ROOT/spice/nevtik_analog.spice
+.include $ROOT/spice/nevtik_startup.spice
+.include $ROOT/spice/nevtik_generator.spice
+.include $ROOT/spice/nevtik_integrator.spice
+.include $ROOT/spice/nevtik_schmitt.spice
 
 * supply, 10 us ramp through the regulator's 10 ohm
 vsup vsup 0 pwl(0 0 10u {vdd})
@@ -9,36 +12,51 @@ rsup vsup vdda 10
 vsel seldrv 0 0
 rsel seldrv sel 1k
 
-xdut vdda 0 sel osc nevtik_analog
+* the four cells wired as nevtik_analog wires them, with its wire loads
+* The deck places them at its own top level, so that the sign-off's probe
+* names reach the inner nets of the drawn generator (it rewrites probes of
+* cells instanced in the deck, not of cells inside an included subcircuit).
+xstart vdda 0 pg nb nevtik_startup
+xgen vdda 0 pg nb iptat iref nevtik_generator
+xint vdda 0 iptat iref ph phb sel vcap nevtik_integrator
+xtrig vdda 0 vcap osc ph phb nevtik_schmitt
+cwiptat iptat 0 15f
+cwiref iref 0 15f
+cwpg pg 0 5f
+cwnb nb 0 5f
+cwph ph 0 10f
+cwphb phb 0 10f
+cwsel sel 0 10f
+cwosc osc 0 5f
 cosc osc 0 10f
 
 .control
 set num_threads=1
-save v(vdda) v(xdut.pg) v(xdut.xgen.pg2) v(xdut.xgen.pc) v(xdut.nb) v(xdut.xgen.ve1)
-+ v(xdut.xgen.xcore.s1) v(xdut.xgen.xcore.s3) v(xdut.xgen.xcore.sr1) v(xdut.xgen.xcore.sr2)
-+ v(xdut.xgen.vr2) v(xdut.iptat) v(xdut.iref) v(xdut.xgen.taila) v(xdut.xgen.tailb)
-+ v(xdut.xgen.xcla.diode) v(xdut.xgen.xclb.diode) v(xdut.vcap)
+save v(vdda) v(pg) v(xgen.pg2) v(xgen.xcore.pc) v(nb) v(xgen.ve1)
++ v(xgen.xcore.s1) v(xgen.xcore.s3) v(xgen.xcore.sr1) v(xgen.xcore.sr2)
++ v(xgen.vr2) v(iptat) v(iref) v(xgen.taila) v(xgen.tailb)
++ v(xgen.xcla.diode) v(xgen.xclb.diode) v(vcap)
 tran 20n 120u
 
 * settled loop, after the power-up transient
 let vdda = v(vdda)
-let source_gate = vdda - v(xdut.pg)
-let core_source = vdda - v(xdut.xgen.xcore.s1)
-let core_cascode = v(xdut.xgen.xcore.s1) - v(xdut.xgen.ve1)
-let ptat_source = vdda - v(xdut.xgen.xcore.s3)
-let ptat_cascode = v(xdut.xgen.xcore.s3) - v(xdut.iptat)
-let r2_source = vdda - v(xdut.xgen.xcore.sr1)
-let r2_cascode = v(xdut.xgen.xcore.sr1) - v(xdut.xgen.vr2)
-let ref_source = vdda - v(xdut.xgen.xcore.sr2)
-let ref_cascode = v(xdut.xgen.xcore.sr2) - v(xdut.iref)
-let load_a = vdda - v(xdut.xgen.xcla.diode)
-let pair_a = v(xdut.pg) - v(xdut.xgen.taila)
-let load_b = vdda - v(xdut.xgen.xclb.diode)
-let pair_b = v(xdut.xgen.pg2) - v(xdut.xgen.tailb)
-let ve1 = v(xdut.xgen.ve1)
-let tail_a = v(xdut.xgen.taila)
-let tail_b = v(xdut.xgen.tailb)
-let vcap = v(xdut.vcap)
+let source_gate = vdda - v(pg)
+let core_source = vdda - v(xgen.xcore.s1)
+let core_cascode = v(xgen.xcore.s1) - v(xgen.ve1)
+let ptat_source = vdda - v(xgen.xcore.s3)
+let ptat_cascode = v(xgen.xcore.s3) - v(iptat)
+let r2_source = vdda - v(xgen.xcore.sr1)
+let r2_cascode = v(xgen.xcore.sr1) - v(xgen.vr2)
+let ref_source = vdda - v(xgen.xcore.sr2)
+let ref_cascode = v(xgen.xcore.sr2) - v(iref)
+let load_a = vdda - v(xgen.xcla.diode)
+let pair_a = v(pg) - v(xgen.taila)
+let load_b = vdda - v(xgen.xclb.diode)
+let pair_b = v(xgen.pg2) - v(xgen.tailb)
+let ve1 = v(xgen.ve1)
+let tail_a = v(xgen.taila)
+let tail_b = v(xgen.tailb)
+let vcap = v(vcap)
 meas tran vsg_source_v avg source_gate from=80u to=120u
 meas tran vsd_core_source_v min core_source from=80u to=120u
 meas tran vsd_core_cascode_v min core_cascode from=80u to=120u

@@ -4,7 +4,6 @@ Nevtik oscillator core, integrator and Schmitt trigger
 
 .param vdd=1.8
 .param iptat=0.5u iref=0.54u
-.param tsel=130u
 
 * Supply, ramped in 1 us through 10 ohm
 VSUP supply 0 pwl(0 0 1u {vdd})
@@ -20,7 +19,9 @@ CPTAT iptat 0 10f
 CREF iref 0 10f
 
 * Mode select, low at power-up as the counter's reset leaves it
-VSEL selsource 0 pwl(0 0 {tsel} 0 {tsel+2n} {vdd})
+* The control section places its rise in periods of the corner's own
+* oscillation; the time written here only keeps it out of the first run.
+VSEL selsource 0 pwl(0 0 1 0 1.000000002 {vdd})
 RSEL selsource sel 1k
 
 * Core
@@ -39,8 +40,29 @@ VTOP top 0 {vdd}
 
 .control
 set num_threads=1
+* read the fast period
+save v(osc) v(half) v(top)
+tran 10n 150u 0 50n
+let level = v(half)[0]
+let rail = v(top)[0]
+meas tran first_rise when v(osc)=$&level rise=1 td=20u
+meas tran second_rise when v(osc)=$&level rise=2 td=20u
+let period = second_rise - first_rise
+
+* place SEL and the stop in periods: the fast window (4 periods from the
+* first rise after 30 us) ends before 30 us + 6 periods; the fine period is
+* 4 fast ones, and the fine window skips the first started fine period and
+* then holds 2, which 5 fine periods after SEL cover with one to spare
+let sel_rise = 30e-6 + 6*period
+let sel_high = sel_rise + 2e-9
+let fine_skip = sel_rise + 4*period
+let stop = sel_rise + 20*period
+alter @vsel[pwl] = [ 0 0 $&sel_rise 0 $&sel_high $&rail ]
+* a shell variable carries the fine window's start into the next plot
+set fine_skip = $&fine_skip
+
 save v(osc) v(vcap) v(iptat) v(iref) i(vsup) v(half) v(ratio) v(top)
-tran 10n 500u 0 50n
+tran 10n $&stop 0 50n
 
 let level = v(half)[0]
 let ideal = v(ratio)[0]
@@ -80,7 +102,7 @@ meas tran vcap_at_fall find v(vcap) at=$&edge_fall
 let polarity = vcap_at_fall gt vcap_at_rise
 
 * Fine mode, skip the first period after SEL rises, then 2 whole periods
-let start = 215u
+let start = $fine_skip
 let periods = 2
 meas tran fine_begin when v(osc)=$&level rise=1 td=$&start
 let high = 0

@@ -65,12 +65,12 @@ The plan was reviewed before design started, by reviewers who had only the speci
    * - 11
      - Start-up margin was thinnest slow, hot and at low supply: 38.7 µs at ss, 1.62 V, 125 °C with resistors and capacitors low, against 16 µs to 21 µs at the sign-off corners and a limit of 50 µs. Tail A sat at 15 mV there, in deep triode at a fifth of its current, so clamp A slewed its load gates slowly and PG undershot. Layout wiring of 50 fF on PG and 20 fF on PG2 added only 0.2 µs.
      - serious
-     - Clamp A has its own pair of W/L 1 (same 1024 µm²) and tail A is six times NB. The worst start-up over the sign-off corners and the 16 crossings is now 29.0 µs at ss_cold, and the worst phase margin 53.5°. The rerun on the extracted cells at the crossings was not made.
+     - Clamp A has its own pair of W/L 1 (same 1024 µm²) and tail A is six times NB. The worst start-up over the sign-off corners and the 16 crossings is now 28.7 µs at ss_cold, and the worst phase margin 57.0° (make crossings, with the tails written as their drawn fingers). On the extracted generator and start-up the worst over the 16 crossings is 28.6 µs at ss, 1.62 V, -40 °C with resistors and capacitors high (make crossings-extracted).
      - startup_time at every corner, the crossing record and its extracted rerun in doc/notes, doc/notes/generator-tail-a.md
    * - 12
      - The supply step at ss with resistors and capacitors low, 27 °C, read 0.44 °C against 0.5 °C. Part of it was numerical, because at ngspice's default reltol the X of single periods scatters by up to 0.5 °C.
      - serious
-     - The whole-circuit benches run at reltol 1e-4. The remaining shift, 0.40 °C in fast mode at that case (make crossings), is the charge of the IPTAT pin against a dump level that does not track the trip points. It meets the limit at every corner and crossing, so the integrator is unchanged.
+     - The whole-circuit benches run at reltol 1e-4. The remaining shift, 0.36 °C in fast mode at that case (make crossings), is the charge of the IPTAT pin against a dump level that does not track the trip points. It meets the limit at every corner and crossing, so the integrator is unchanged.
      - supply_step at every corner, the crossing record, doc/notes/supply-step.md
    * - 13
      - The supply bench's step, SEL and step-back times were fixed in microseconds, so a fine period near 85 µs left no whole period and the bench stopped.
@@ -85,10 +85,10 @@ The plan was reviewed before design started, by reviewers who had only the speci
    * - 15
      - X settled slowly after power-up, and the benches read fast mode from a fixed 60 µs.
      - serious
-     - Fast-mode X settles within 0.1 °C by 94.4 µs at the slowest corner (ss_cold). Fast mode is now read from 110 µs and SEL rises at 220 µs. The counter's hold-off comes from the same record.
+     - Fast-mode X settles within 0.1 °C by 94.2 µs at the slowest corner (ss_cold). Fast mode is now read from 110 µs and SEL rises at 220 µs. The counter's hold-off comes from the same record.
      - doc/notes/settling.md, first_conversion (pending)
    * - 16
      - Tail A sat below saturation (0.07 V at tt, 0.02 V at ff_hot) and could collapse at hot crossings.
      - moderate
-     - The change of finding 11 lifts tail A to 0.16 V at tt and 0.07 V at ff_hot. It is still below saturation at 125 °C, where clamp A's current follows VE1, and every row is met at every corner and crossing.
-     - the headroom ledger at every corner and crossing in doc/notes/headroom.md
+     - The change of finding 11 lifts tail A to 0.17 V at tt and 0.07 V at ff_hot. It is still below saturation at 125 °C, where clamp A's current follows VE1, and every row is met at every corner and crossing.
+     - the headroom ledger at every corner and crossing, on the schematic and on the extracted generator, in doc/notes/headroom.md and doc/notes/crossings.md

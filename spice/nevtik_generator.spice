@@ -183,11 +183,20 @@ XMP5 NB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps
 XMNB NB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp tails
-* Tail A is six times NB, about 1.5 uA, so that loop A crosses over near 41 kHz
-* at tt against the 37 pF of source gates on PG and keeps about 54 degrees at
-* ss, -40 C. Tail B is a third of that.
-XMTA TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTB TAILB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail A is six times NB, so that loop A crosses over near 35 kHz at tt
+* against the 37 pF of source gates on PG and keeps about 59 degrees at
+* ss, -40 C (stability bench, schematic). Tail B is a third of that. Both are written as the w=2 fingers
+* that the layout draws, NB's own width: the kit's models depend on each
+* device's own width, and a single w=12 device drew more tail current than
+* its six drawn fingers (doc/notes/generator-tail-fingers.md).
+XMTA1 TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA2 TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA3 TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA4 TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA5 TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA6 TAILA NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB1 TAILB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTB2 TAILB NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode bias
 * W/L of 1/15 at 0.25 uA leaves about 0.29 V across each source below its cascode

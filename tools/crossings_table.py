@@ -51,9 +51,14 @@ def corner_order(config: Path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: crossings_table.py RUN_FOLDER CONFIG")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: crossings_table.py RUN_FOLDER CONFIG [BENCH,BENCH,...]")
     folder, config = Path(sys.argv[1]), Path(sys.argv[2])
+    # The benches to read, all of them unless the run named fewer
+    benches = sys.argv[3].split(",") if len(sys.argv) == 4 else list(FIGURES)
+    unknown = [bench for bench in benches if bench not in FIGURES]
+    if unknown:
+        sys.exit("crossings_table: no figures listed for " + ", ".join(unknown))
     spec = folder / "spec"
     if not spec.is_dir():
         sys.exit(f"crossings_table: {spec} is missing, so signoff sim did not run")
@@ -63,7 +68,8 @@ def main():
 
     missing = []
     lines = []
-    for bench, names in FIGURES.items():
+    for bench in benches:
+        names = FIGURES[bench]
         print(f"crossings_table: reading {bench}", file=sys.stderr, flush=True)
         lines += [f"### {bench}", "", "| Crossing | " + " | ".join(names) + " |",
                   "|---|" + "---|" * len(names)]

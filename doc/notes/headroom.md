@@ -28,36 +28,39 @@ On the landed generator tail A sat below saturation at tt (0.07 V) and at ff, 12
 
 ## After the change of clamp A
 
-Clamp A now has a pair of W/L 1 and tail A is six times NB. The headroom bench on the present netlist (`signoff sim signoff/nevtik.toml headroom --corner tt,ss_cold,ff_hot --schematic`) reads:
+Clamp A now has a pair of W/L 1 and tail A is six times NB, written as the six w=2 fingers that the layout draws (see the note on the generator tails). The headroom bench on the present netlist (`signoff sim benches/crossings.toml settling headroom --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/corners_sch`) reads:
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDS of tail A | 0.163 V | 0.223 V | 0.071 V |
-| VDS of tail B | 0.155 V | 0.220 V | 0.063 V |
-| VDS of the clamp A pair | 0.442 V | 0.128 V | 0.815 V |
-| VDS of the clamp B pair | 0.547 V | 0.184 V | 1.003 V |
-| VSD of the IPTAT cascode, least over a period | 0.212 V | 0.234 V | 0.199 V |
-| VSD of the IREF cascodes | 0.509 V | 0.419 V | 0.541 V |
-| VCAP, lower and upper turn | 0.611 V, 1.341 V | 0.438 V, 1.158 V | 0.823 V, 1.460 V |
+| VDS of tail A | 0.172 V | 0.234 V | 0.075 V |
+| VDS of tail B | 0.161 V | 0.225 V | 0.065 V |
+| VDS of the clamp A pair | 0.432 V | 0.117 V | 0.811 V |
+| VDS of the clamp B pair | 0.541 V | 0.179 V | 1.000 V |
+| VSD of the IPTAT cascode, least over a period | 0.212 V | 0.230 V | 0.199 V |
+| VSD of the IREF cascodes | 0.509 V | 0.420 V | 0.542 V |
+| VCAP, lower and upper turn | 0.611 V, 1.341 V | 0.438 V, 1.160 V | 0.823 V, 1.460 V |
 
-At the crossings (`make crossings`, schematic) the figures are below. The tightest are the clamp A pair at ff, 1.62 V, -40 °C with resistors and capacitors low (0.105 V, still above four thermal voltages at -40 °C), and the IPTAT cascode at 1.62 V and 125 °C, which keeps only 0.05 V (ss) to 0.08 V (ff) at the top of the VCAP ramp with resistors and capacitors low. Both tails stay below saturation at 125 °C (0.045 V to 0.080 V). Every row is met at these crossings.
+At the crossings (`make crossings`, schematic, the same netlist) the figures are below. The tightest are the clamp A pair at ff, 1.62 V, -40 °C with resistors and capacitors low (0.099 V, still above four thermal voltages at -40 °C), and the IPTAT cascode at 1.62 V and 125 °C, which keeps only 0.05 V (ss) to 0.08 V (ff) at the top of the VCAP ramp with resistors and capacitors low. Both tails stay below saturation at 125 °C (0.048 V to 0.085 V). Every row is met at these crossings.
 
 | Crossing | vds_tail_a_v | vds_tail_b_v | vds_pair_a_v | vds_pair_b_v | vsd_ptat_cascode_v | vsd_ref_cascode_v |
 |---|---|---|---|---|---|---|
-| ss_1v62_m40_rclow | 0.211 | 0.2076 | 0.118 | 0.1802 | 0.1805 | 0.341 |
-| ss_1v62_m40_rchigh | 0.2226 | 0.2196 | 0.1279 | 0.1843 | 0.2338 | 0.4188 |
-| ss_1v62_125_rclow | 0.05031 | 0.0452 | 0.4514 | 0.6377 | 0.0506 | 0.1023 |
-| ss_1v62_125_rchigh | 0.0571 | 0.05164 | 0.4808 | 0.6534 | 0.05877 | 0.2256 |
-| ss_1v98_m40_rclow | 0.2121 | 0.2082 | 0.4764 | 0.5396 | 0.2778 | 0.6969 |
-| ss_1v98_m40_rchigh | 0.2235 | 0.2203 | 0.4871 | 0.544 | 0.3176 | 0.7755 |
-| ss_1v98_125_rclow | 0.0506 | 0.04544 | 0.811 | 0.9974 | 0.1475 | 0.4584 |
-| ss_1v98_125_rchigh | 0.0574 | 0.0519 | 0.84 | 1.013 | 0.2159 | 0.5817 |
-| ff_1v62_m40_rclow | 0.2457 | 0.2408 | 0.105 | 0.168 | 0.2188 | 0.4136 |
-| ff_1v62_m40_rchigh | 0.2573 | 0.2527 | 0.1145 | 0.1723 | 0.2269 | 0.4849 |
-| ff_1v62_125_rclow | 0.07042 | 0.06283 | 0.4554 | 0.6432 | 0.07741 | 0.1854 |
-| ff_1v62_125_rchigh | 0.07969 | 0.07158 | 0.4819 | 0.6566 | 0.1285 | 0.3008 |
-| ff_1v98_m40_rclow | 0.247 | 0.2413 | 0.4609 | 0.5257 | 0.2755 | 0.7682 |
-| ff_1v98_m40_rchigh | 0.2584 | 0.2534 | 0.4725 | 0.5311 | 0.317 | 0.8414 |
-| ff_1v98_125_rclow | 0.07075 | 0.06311 | 0.8147 | 1.003 | 0.1993 | 0.5414 |
-| ff_1v98_125_rchigh | 0.08005 | 0.07189 | 0.8412 | 1.016 | 0.2618 | 0.6569 |
+| ss_1v62_m40_rclow | 0.2226 | 0.2136 | 0.1072 | 0.1743 | 0.1472 | 0.3427 |
+| ss_1v62_m40_rchigh | 0.2339 | 0.2252 | 0.1173 | 0.179 | 0.2302 | 0.4197 |
+| ss_1v62_125_rclow | 0.0555 | 0.04815 | 0.4463 | 0.6348 | 0.05055 | 0.1024 |
+| ss_1v62_125_rchigh | 0.06315 | 0.05515 | 0.4746 | 0.6497 | 0.0625 | 0.2258 |
+| ss_1v98_m40_rclow | 0.2237 | 0.214 | 0.4646 | 0.5334 | 0.2781 | 0.697 |
+| ss_1v98_m40_rchigh | 0.2348 | 0.2258 | 0.4759 | 0.5384 | 0.3178 | 0.7756 |
+| ss_1v98_125_rclow | 0.0558 | 0.0484 | 0.8057 | 0.9944 | 0.1498 | 0.4586 |
+| ss_1v98_125_rchigh | 0.06348 | 0.05543 | 0.8347 | 1.01 | 0.2162 | 0.5823 |
+| ff_1v62_m40_rclow | 0.2529 | 0.244 | 0.09891 | 0.1654 | 0.2186 | 0.415 |
+| ff_1v62_m40_rchigh | 0.2642 | 0.2556 | 0.108 | 0.1696 | 0.2269 | 0.4857 |
+| ff_1v62_125_rclow | 0.07434 | 0.0651 | 0.4516 | 0.6411 | 0.07726 | 0.1856 |
+| ff_1v62_125_rchigh | 0.08431 | 0.07434 | 0.4773 | 0.6538 | 0.1312 | 0.301 |
+| ff_1v98_m40_rclow | 0.2541 | 0.2443 | 0.4532 | 0.5221 | 0.2737 | 0.7682 |
+| ff_1v98_m40_rchigh | 0.2653 | 0.2562 | 0.4643 | 0.527 | 0.3175 | 0.8408 |
+| ff_1v98_125_rclow | 0.07469 | 0.06539 | 0.8108 | 1 | 0.1993 | 0.5415 |
+| ff_1v98_125_rchigh | 0.08469 | 0.07467 | 0.8363 | 1.013 | 0.262 | 0.657 |
 
+## On the drawn generator
+
+The headroom deck places the four cells at its own top level, so the sign-off reaches the inner nets of the extracted generator. On the drawings (`make crossings-extracted`, which runs `signoff sim benches/crossings.toml startup dcsweep headroom --corner CROSSINGS -j 4 --out build/crossings_extracted`; its table is in the crossings note), the tails, the clamp pairs and the IREF cascodes of the extracted generator read within 0.002 V of the schematic above at every crossing. The IPTAT cascode, which the bench reads as the least over a period at the top of the VCAP ramp, differs by up to 0.062 V (ff, 1.98 V, 125 °C, resistors and capacitors low, 0.137 V against 0.199 V), lower on the drawing at some crossings and higher at others. The least figures on the drawing are the clamp A pair at ff, 1.62 V, -40 °C, resistors and capacitors low (0.099 V), the IPTAT cascode at ss, 1.62 V, 125 °C, resistors and capacitors low (0.049 V), and tail B at the same crossing (0.048 V). At tt (`signoff sim signoff/nevtik.toml headroom --corner tt`) tail A reads 0.172 V and tail B 0.161 V.

@@ -72,7 +72,7 @@ The full `signoff run signoff/nevtik_core.toml` gives SIGNOFF PASS, with no_zero
 
 ## Benches on the drawn cells
 
-Both cells have their `layout` key and `parasitics = "c"` in `signoff/nevtik.toml`, so every bench that instantiates them, directly or through the included nevtik_analog, simulates their extracted netlists. The integrator and the trigger are not drawn yet and stay on the schematic. The figures below are from `signoff sim signoff/nevtik.toml BENCH --corner tt` on the drawings of 09:00.
+Both cells have their `layout` key and `parasitics = "c"` in `signoff/nevtik.toml`, so every bench that instantiates them, directly or through the included nevtik_analog, simulates their extracted netlists. The integrator and the trigger are not drawn yet and stay on the schematic. The figures below are the tt figures of `signoff run signoff/nevtik.toml` on the present drawings and netlists (the run behind the README's extracted column), and the headroom figure is from `signoff sim signoff/nevtik.toml headroom --corner tt`.
 
 | Bench | Netlist of the generator and start-up | Figure at tt |
 |---|---|---|
@@ -81,15 +81,15 @@ Both cells have their `layout` key and `parasitics = "c"` in `signoff/nevtik.tom
 | dcsweep | extracted | least current 0.265 µA |
 | current | extracted | 7.44 µA |
 | supply | extracted | shift 0.218 °C |
-| main | extracted | reading error 0.246 °C |
-| accuracy | extracted | worst of 8 samples 1.04 °C |
-| headroom | extracted | no figure, see below |
-| stability | generator on the schematic, start-up extracted | phase margin 56.3° |
+| main | extracted | reading error 0.085 °C |
+| accuracy | extracted | worst of 8 samples 1.13 °C |
+| headroom | extracted | tail A 0.172 V, tail B 0.161 V |
+| stability | generator on the schematic, start-up extracted | phase margin 58.7° |
 | oscillator | neither cell is used | |
 
 The stability bench opens both loops inside the generator, so it instantiates nevtik_generator_core, nevtik_clamp_a and nevtik_clamp_b from the generator's schematic, which it includes. The sign-off replaces only the cells that a deck instantiates, so those inner subcircuits are simulated as written, and only the start-up is extracted. Because the deck includes the same file that LVS matches against the drawing, its devices cannot drift from the cell. The three instance lines of the deck repeat the wiring of nevtik_generator by hand, and the deck carries its own wire-load estimates in place of the extraction.
 
-The sign-off rewrites a probe of an extracted cell's inner net only where the cell is instantiated at the top of the deck (`v(xgen.xcore.s1)` becomes `v(xgen.xcore_s1)`). Under the included nevtik_analog, `v(xdut.xgen.xcore.s1)` is left as written, and ngspice finds no such vector, so the headroom bench measures nothing on the extracted generator.
+The sign-off rewrites a probe of an extracted cell's inner net only where the cell is instantiated at the top of the deck (`v(xgen.xcore.s1)` becomes `v(xgen.xcore_s1)`). Under the included nevtik_analog, `v(xdut.xgen.xcore.s1)` was left as written, and ngspice found no such vector, so the headroom bench first measured nothing on the extracted generator. The headroom deck now places the four cells at its own top level, wired as nevtik_analog wires them and with its wire loads, and reads the extracted generator's inner nets (the headroom figure above).
 
 ## Failures met
 

@@ -6,28 +6,28 @@ The bench runs with reltol at 1e-4. At the default of 1e-3 the X of single perio
 
 | Corner | Process | VDDA | Temperature | R and C | Settled within 0.1 °C | Settled X |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.80 V | 27 °C | typical | 49.4 µs | 0.9653 |
-| ss_cold | ss | 1.62 V | -40 °C | high | 94.4 µs | 0.7622 |
-| ff_hot | ff | 1.98 V | 125 °C | low | 45.4 µs | 1.2603 |
-| crossing | ss | 1.62 V | -40 °C | low | 77.7 µs | 0.7609 |
-| crossing | ss | 1.62 V | -40 °C | high | 94.4 µs | 0.7622 |
-| crossing | ss | 1.62 V | 125 °C | low | 62.3 µs | 1.2605 |
-| crossing | ss | 1.62 V | 125 °C | high | 72.8 µs | 1.2589 |
-| crossing | ss | 1.98 V | -40 °C | low | 45.4 µs | 0.7625 |
-| crossing | ss | 1.98 V | -40 °C | high | 67.0 µs | 0.7625 |
-| crossing | ss | 1.98 V | 125 °C | low | 47.6 µs | 1.2596 |
-| crossing | ss | 1.98 V | 125 °C | high | 52.5 µs | 1.2579 |
-| crossing | ff | 1.62 V | -40 °C | low | 73.7 µs | 0.7581 |
-| crossing | ff | 1.62 V | -40 °C | high | 91.5 µs | 0.7610 |
-| crossing | ff | 1.62 V | 125 °C | low | 59.8 µs | 1.2616 |
-| crossing | ff | 1.62 V | 125 °C | high | 69.4 µs | 1.2599 |
-| crossing | ff | 1.98 V | -40 °C | low | 61.1 µs | 0.7627 |
-| crossing | ff | 1.98 V | -40 °C | high | 64.1 µs | 0.7627 |
-| crossing | ff | 1.98 V | 125 °C | low | 45.4 µs | 1.2603 |
-| crossing | ff | 1.98 V | 125 °C | high | 51.5 µs | 1.2586 |
+| tt | tt | 1.80 V | 27 °C | typical | 67.6 µs | 0.9648 |
+| ss_cold | ss | 1.62 V | -40 °C | high | 94.2 µs | 0.7596 |
+| ff_hot | ff | 1.98 V | 125 °C | low | 45.4 µs | 1.2602 |
+| crossing | ss | 1.62 V | -40 °C | low | 79.6 µs | 0.7569 |
+| crossing | ss | 1.62 V | -40 °C | high | 94.2 µs | 0.7596 |
+| crossing | ss | 1.62 V | 125 °C | low | 74.9 µs | 1.2603 |
+| crossing | ss | 1.62 V | 125 °C | high | 52.7 µs | 1.2587 |
+| crossing | ss | 1.98 V | -40 °C | low | 61.1 µs | 0.7618 |
+| crossing | ss | 1.98 V | -40 °C | high | 66.2 µs | 0.7619 |
+| crossing | ss | 1.98 V | 125 °C | low | 60.0 µs | 1.2594 |
+| crossing | ss | 1.98 V | 125 °C | high | 51.7 µs | 1.2577 |
+| crossing | ff | 1.62 V | -40 °C | low | 74.6 µs | 0.7547 |
+| crossing | ff | 1.62 V | -40 °C | high | 64.8 µs | 0.7589 |
+| crossing | ff | 1.62 V | 125 °C | low | 59.6 µs | 1.2614 |
+| crossing | ff | 1.62 V | 125 °C | high | 69.3 µs | 1.2597 |
+| crossing | ff | 1.98 V | -40 °C | low | 59.9 µs | 0.7622 |
+| crossing | ff | 1.98 V | -40 °C | high | 62.9 µs | 0.7622 |
+| crossing | ff | 1.98 V | 125 °C | low | 45.4 µs | 1.2602 |
+| crossing | ff | 1.98 V | 125 °C | high | 51.1 µs | 1.2585 |
 
-The figures come from `signoff sim benches/crossings.toml settling --corner tt,ss_cold,ff_hot,CROSSINGS --schematic`, where CROSSINGS is the list of the 16 crossing corners of benches/crossings.toml. `make crossings` runs the same bench again at the crossings.
+The figures come from the present netlists, after the clamp tails were written as their drawn fingers: the three sign-off corners from `signoff sim benches/crossings.toml settling headroom --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/corners_sch`, and the 16 crossings from `make crossings`.
 
-The slowest case is ss at 1.62 V and -40 °C with resistors and capacitors high (ss_cold), at 94.4 µs, where one period lasts 27 µs. The benches therefore read fast mode from 110 µs (FAST_FROM in benches/post.py), and SEL rises at 220 µs in the main, linearity, accuracy and current benches, so that ss_cold still has three to four whole fast periods in its window. The counter's hold-off before its first conversion must cover at least 95 µs from the start of the supply ramp, and more where mismatch or the extracted layout slow the settling.
+The slowest case is ss at 1.62 V and -40 °C with resistors and capacitors high (ss_cold), at 94.2 µs, where one period lasts 27 µs. The benches therefore read fast mode from 110 µs (FAST_FROM in benches/post.py), and SEL rises at 220 µs in the main, linearity, accuracy and current benches, so that ss_cold still has three to four whole fast periods in its window. The counter's hold-off before its first conversion must cover at least 95 µs from the start of the supply ramp, and more where mismatch or the extracted layout slow the settling.
 
 Moving SEL from 140 µs to 220 µs lengthens each run by 80 µs (main, linearity and accuracy from 600 µs to 680 µs, current from 450 µs to 530 µs), and reltol at 1e-4 costs about 17% more per simulated microsecond. One temperature of the accuracy bench at tt took about 17 s before and 23 s after on this machine under shared load, so the eight-sample accuracy row grows from about 34 to about 45 core-minutes over the three corners. The fixed line's twelve temperatures now run side by side in tools/make_line.py, which took 99 s on five cores in place of about 4.5 minutes in one ngspice.
