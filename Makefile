@@ -37,31 +37,27 @@ test: $(VENV)/.installed
 main: $(VENV)/.installed
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) main --corner tt
 
-comma := ,
-space := $(empty) $(empty)
-
 # Run the short benches at the crossings of the specification's ranges
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := dcsweep stability startup oscillator main supply headroom settling
 CROSSING_CORNERS = $(shell sed -n 's/^name = "\([sf][sf]_[^"]*\)"/\1/p' $(CROSSINGS) | paste -sd, -)
 CROSSINGS_JOBS ?= 4
 
-crossings: $(VENV)/.installed
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic -j $(CROSSINGS_JOBS) --out build/crossings; \
+# $(call crossing_run,FOLDER,BENCHES,FLAGS): simulate, then collect the table
+crossing_run = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSINGS) $(2) --corner $(CROSSING_CORNERS) $(3) -j $(CROSSINGS_JOBS) --out $(1); \
 	status=$$?; \
-	$(VENV_PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) > build/crossings/table.md || status=1; \
-	echo "crossings: table in build/crossings/table.md, signoff's rows in build/crossings/spec/table.md"; \
+	$(VENV_PYTHON) tools/crossings_table.py $(1) $(CROSSINGS) $(2) > $(1)/table.md || status=1; \
+	echo "$@: table in $(1)/table.md, signoff's rows in $(1)/spec/table.md"; \
 	exit $$status
+
+crossings: $(VENV)/.installed
+	$(call crossing_run,build/crossings,$(CROSSING_BENCHES),--schematic)
 
 # Run the generator and start-up benches on the drawn cells at the crossings
 EXTRACTED_BENCHES := startup dcsweep headroom
 
 crossings-extracted: $(VENV)/.installed layout
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSINGS) $(EXTRACTED_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSINGS_JOBS) --out build/crossings_extracted; \
-	status=$$?; \
-	$(VENV_PYTHON) tools/crossings_table.py build/crossings_extracted $(CROSSINGS) $(subst $(space),$(comma),$(EXTRACTED_BENCHES)) > build/crossings_extracted/table.md || status=1; \
-	echo "crossings-extracted: table in build/crossings_extracted/table.md"; \
-	exit $$status
+	$(call crossing_run,build/crossings_extracted,$(EXTRACTED_BENCHES),)
 
 # Run the accuracy row over many mismatch seeds
 MISMATCH_JOBS ?= 3

@@ -51,14 +51,15 @@ def corner_order(config: Path):
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: crossings_table.py RUN_FOLDER CONFIG [BENCH,BENCH,...]")
+    if len(sys.argv) < 3:
+        sys.exit("usage: crossings_table.py RUN_FOLDER CONFIG [BENCH ...]")
     folder, config = Path(sys.argv[1]), Path(sys.argv[2])
-    # The benches to read, all of them unless the run named fewer
-    benches = sys.argv[3].split(",") if len(sys.argv) == 4 else list(FIGURES)
-    unknown = [bench for bench in benches if bench not in FIGURES]
+    # The benches to read, in the table's own order, all of them unless the run named fewer
+    named = sys.argv[3:] or list(FIGURES)
+    unknown = [bench for bench in named if bench not in FIGURES]
     if unknown:
         sys.exit("crossings_table: no figures listed for " + ", ".join(unknown))
+    benches = [bench for bench in FIGURES if bench in named]
     spec = folder / "spec"
     if not spec.is_dir():
         sys.exit(f"crossings_table: {spec} is missing, so signoff sim did not run")

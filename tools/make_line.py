@@ -17,11 +17,17 @@ BENCH = ROOT / "benches/linearity.sp"
 NGSPICE_SECONDS = 1800
 
 
-def typical_setup():
-    # Take the cells, options and typical corner from the sign-off configuration
+def sign_off_setup():
+    # Read the sign-off configuration and the limits file that it includes
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
-    corner = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    return config, limits["corner"]
+
+
+def typical_setup():
+    # Take the cells, options and typical corner from the sign-off configuration
+    config, corners = sign_off_setup()
+    corner = next(corner for corner in corners if corner["name"] == "tt")
     schematics = [ROOT / cell["schematic"] for cell in config["cell"]]
     return corner, config["spice"]["options"], schematics
 

@@ -2,34 +2,22 @@
 # Nevtik mismatch table
 
 import contextlib
-import importlib.util
 import io
 import os
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from make_line import load_post, sign_off_setup  # noqa: E402
 from nevtik import ReadoutError, load_line  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff/nevtik.toml"
 
 
 def corner_supplies():
     # Take each corner's VDDA from the sign-off configuration
-    config = tomllib.loads(CONFIG.read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("nevtik_post", ROOT / "benches/post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    _, corners = sign_off_setup()
+    return {corner["name"]: corner["vdd"] for corner in corners}
 
 
 def sample_errors(post, sample: Path, vdd, line):
