@@ -5,7 +5,7 @@ CONFIG := signoff/nevtik.toml
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: all build layout line test main signoff crossings crossings-extracted mismatch clean
+.PHONY: all build layout line test main logic flow model cosim plots signoff crossings crossings-extracted mismatch clean
 
 all: build
 
@@ -16,7 +16,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # Rebuild the generated fixed line beside the committed one
-build: $(VENV)/.installed layout
+build: $(VENV)/.installed layout cosim model
 	$(VENV_PYTHON) tools/make_line.py build/line/fixed_line.py
 
 # Draw the generator and start-up into build/layout/ with KLayout's Python
@@ -33,8 +33,8 @@ line: $(VENV)/.installed
 test: $(VENV)/.installed
 	$(VENV_PYTHON) -m pytest -q tests
 
-# Run the whole circuit at typical and print X and the reading
-main: $(VENV)/.installed
+# Run the whole circuit and the counter at typical and print the counts and the reading
+main: $(VENV)/.installed cosim
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) main --corner tt
 
 # Run the short benches at the crossings of the specification's ranges
@@ -50,7 +50,7 @@ crossing_run = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CROSSINGS) $(2)
 	echo "$@: table in $(1)/table.md, signoff's rows in $(1)/spec/table.md"; \
 	exit $$status
 
-crossings: $(VENV)/.installed
+crossings: $(VENV)/.installed cosim
 	$(call crossing_run,build/crossings,$(CROSSING_BENCHES),--schematic)
 
 # Run the generator and start-up benches on the drawn cells at the crossings
@@ -70,6 +70,45 @@ mismatch: $(VENV)/.installed
 	done
 	$(VENV_PYTHON) tools/mismatch_table.py build/mismatch tt ss_cold ff_hot > build/mismatch/table.md
 	@echo "mismatch: table in build/mismatch/table.md"
+
+# Counter: Icarus testbench and the stock flow
+logic:
+	sh tb/logic.sh
+
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow sh flow/run.sh
+
+# Oscillator model
+# The bench runs one model and counter for each point of its temperature grid, so
+# MODEL_POINTS must match GRID_POINTS in benches/model_common.py.
+# The C++ is built at -O2, which runs about a sixth faster than Verilator's default -Os.
+MODEL_POINTS := 29
+MODEL_SOURCES := model/nevtik_osc_model.sv model/nevtik_model_bench.sv rtl/nevtik_counter.sv
+
+model: build/model/Vnevtik_model_bench
+
+build/model/Vnevtik_model_bench: $(MODEL_SOURCES)
+	verilator --binary --timing -O3 -Wno-INITIALDLY -Wno-ZERODLY -GPOINTS=$(MODEL_POINTS) \
+		--top-module nevtik_model_bench -Mdir build/model --build-jobs 2 \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" $(MODEL_SOURCES)
+
+# Compile the counter and its d_cosim wrapper for the whole-circuit run
+COSIM_SOURCES := rtl/nevtik_counter.sv tb/nevtik_cosim.sv
+
+cosim: build/cosim/nevtik_cosim.vvp
+
+build/cosim/nevtik_cosim.vvp: $(COSIM_SOURCES)
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -o $@ $(COSIM_SOURCES)
+
+# Draw the datasheet's plots from a sign-off run
+PLOT_RUN ?= build/signoff/nevtik
+PLOT_COMMAND ?= signoff run signoff/nevtik.toml, generator and start-up extracted
+
+plots: $(VENV)/.installed
+	$(VENV)/bin/pip install --quiet --no-cache-dir ".[plots]"
+	$(VENV_PYTHON) tools/plots.py $(PLOT_RUN) --run "$(PLOT_COMMAND)"
 
 signoff: $(VENV)/.installed
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $(CONFIG)

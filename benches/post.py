@@ -5,9 +5,20 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nevtik import ReadoutError, load_line, read_wrdata, startup_time, worst  # noqa: E402
+from nevtik import ReadoutError, load_line, ratio_from_counts, read_wrdata, startup_time, worst  # noqa: E402
+from nevtik.cosim import (  # noqa: E402
+    analog_edges,
+    conversion_window,
+    count_slip,
+    edge_lag,
+    first_shift_c,
+    half_clock_counts,
+    read_counter_log,
+)
 from nevtik.measure import (  # noqa: E402
     best_fit_nonlinearity,
     check_polarity,
@@ -30,6 +41,10 @@ ACCURACY_C = (-40, 0, 27, 85, 125)
 # induced edge can come a few ns ahead of the event's own mid-level crossing.
 EVENT_GUARD = 1e-6
 WINDOW_LEAD = 100e-9
+
+# Speeds of the main bench's conversions: fast at power-up, fast settled, fine
+MAIN_SPEEDS = (0, 0, 1)
+COSIM_BUILD = Path(__file__).resolve().parent.parent / "build/cosim/nevtik_cosim.vvp"
 
 # Settling band of fast-mode X, in degrees
 SETTLING_C = 0.1
@@ -74,22 +89,66 @@ def main_bench():
     true_c = corner_value("TEMP")
     threshold = vdd / 2
     time, traces = read_wrdata(run_file("main_wave.txt"), ["v(osc)", "v(sel)", "v(xdut.vcap)"])
-    osc, sel, vcap = traces["v(osc)"], traces["v(sel)"], traces["v(xdut.vcap)"]
+    osc, vcap = traces["v(osc)"], traces["v(xdut.vcap)"]
+
+    # Fail plainly when the counter was never built, because ngspice then runs on without it
+    if not COSIM_BUILD.is_file():
+        raise ReadoutError(f"{COSIM_BUILD} is missing, build it with make cosim")
+    log = read_counter_log(run_file("main_counter.txt"))
+
+    # Take the conversions in the order the wrapper asks for them
+    if [conversion.sel_fine for conversion in log.conversions] != list(MAIN_SPEEDS):
+        raise ReadoutError(f"the counter log holds conversions of speeds "
+                           f"{[conversion.sel_fine for conversion in log.conversions]}, expected {list(MAIN_SPEEDS)}")
+    first, settled, fine = log.conversions
+
+    # Find each conversion's edges on the OSC waveform
+    edge_times, edge_levels = analog_edges(time, osc, threshold)
+    windows = [conversion_window(edge_times, conversion.counting, conversion.periods, log.clock_period)
+               for conversion in log.conversions]
 
     # Check that OSC is high while VCAP rises
-    x_fast, x_fine, sel_rise = mode_ratios(time, osc, sel, threshold)
-    phases = check_polarity(time, osc, vcap, threshold, start=FAST_FROM, stop=sel_rise - EVENT_GUARD)
+    begin, end = windows[1]
+    phases = check_polarity(time, osc, vcap, threshold, start=edge_times[begin] - WINDOW_LEAD,
+                            stop=edge_times[end] + WINDOW_LEAD)
     print(f"polarity checked over {phases} phases", flush=True)
 
-    # Read each mode with the fixed line and no correction
+    # Print the counts and the times of the conversions
+    for name, conversion in zip(("first", "fast", "fine"), log.conversions):
+        figure(f"count_high_{name}", conversion.count_high)
+        figure(f"count_low_{name}", conversion.count_low)
+    figure("first_reading_us", (first.done - log.reset) * 1e6)
+    figure("fast_conversion_us", (settled.done - settled.request) * 1e6)
+    figure("fine_conversion_us", (fine.done - fine.request) * 1e6)
+
+    # Read each mode from the counts with the fixed line and no correction
     line = load_line()
     errors = []
-    for mode, x in (("fast", x_fast), ("fine", x_fine)):
+    for mode, conversion in (("fast", settled), ("fine", fine)):
+        x = ratio_from_counts(conversion.count_high, conversion.count_low)
         reading = line.temperature(x, mode)
         figure(f"x_{mode}", x)
         figure(f"read_{mode}_c", reading)
         errors.append(reading - true_c)
     figure("read_error_c", abs(worst(errors)))
+
+    # Compare X over the first window with the settled one, from the waveform
+    figure("first_shift_c", first_shift_c(edge_times, edge_levels, windows[0], windows[1], line.slope))
+
+    # Compare the counts with those computed from the crossings and the clock
+    slips = []
+    for conversion, (begin, end) in zip(log.conversions, windows):
+        high, low = half_clock_counts(edge_times, edge_levels, begin, end, log.clock_period, log.first_rise)
+        print(f"conversion {conversion.index}: counter {conversion.count_high} high, {conversion.count_low} low, "
+              f"from the crossings {high} high, {low} low", flush=True)
+        slips.append(count_slip((conversion.count_high, conversion.count_low), (high, low), end - begin))
+    figure("count_slip", max(slips))
+
+    # Compare the edges that the logic saw with the crossings, from the first conversion on
+    # OSC follows VDDA through the threshold during the ramp, slowly and on long time steps.
+    lag = edge_lag(log.edge_times, log.edge_levels, edge_times, edge_levels)[windows[0][0]:]
+    figure("edge_lag_max_ps", float(np.max(np.abs(lag))) * 1e12)
+    figure("edge_lag_median_ps", float(np.median(lag)) * 1e12)
 
 
 def startup_bench():

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reviewers who had only the specification and the plan. They worked concrete cases through it at the worst corner and reported each fault with its failing case. A second reading of the plan and the specification added the last case. The table keeps each finding, how the design answers it, and the run or test that covers it. Where a part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design started, by reviewers who had only the specification and the plan. They worked concrete cases through it at the worst corner and reported each fault with its failing case. A second reading of the plan and the specification added case 10. Cases 11 to 16 come from a reading of the first landing's netlists and waveforms, and cases 17 to 20 from a review of the counter and model plan by a reviewer who had only the specification and the plan. The table keeps each finding, how the design answers it, and the run or test that covers it. Where a part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The plan was reviewed before design started, by reviewers who had only the speci
    * - 3
      - The resolution budget counted one quantised interval, but M periods have 2M quantised edges, so fast mode reads about 0.7 °C and fine mode about 0.13 °C at ff_hot.
      - fatal
-     - Half of I_PTAT goes into I_REF so that X is near 1, and C is 6.5 pF (26 pF in fine mode). The counter with 4 and 16 periods counted on both clock edges is not built yet.
-     - fast_resolution, fine_resolution, fast_time and fine_time on the model, pending
+     - Half of I_PTAT goes into I_REF so that X is near 1, and C is 6.5 pF (26 pF in fine mode). The counter counts 4 periods in fast mode and 16 in fine mode in half clocks. On the model, over a 0.05 °C grid with the jitter estimated from .noise, the worst standard deviation of the reading is 0.190 °C in fast mode and 0.027 °C in fine mode, both at ff_hot (doc/notes/model.md).
+     - fast_resolution, fine_resolution, fast_time and fine_time on the model
    * - 4
      - The clamp offset and every mirror ratio on the way to the capacitor scale X, which the one-point correction cannot remove. A 100 µm² pair gives about 1.5 °C at the worst sample.
      - fatal
      - The clamp devices are 1024 µm² each. The first cut's pfet sources ran in weak inversion, where one unit's current has a sigma near 2.8%, and the accuracy row missed with 4.85 °C at ff_hot. The sources and clamp loads now run in moderate inversion with about 600 µm² a unit, and the worst of 24 samples reads 1.52 °C.
-     - accuracy with 8 samples at each corner, the 100-seed run outside CI (pending)
+     - accuracy with 8 samples at each corner, the 100-seed run outside CI (doc/notes/mismatch.md)
    * - 5
      - With one inverter after the inverting trigger, OSC is high while I_REF discharges, so the readout forms 1/X and deviates from its line by up to 14.5 °C.
      - serious
@@ -50,18 +50,18 @@ The plan was reviewed before design started, by reviewers who had only the speci
    * - 8
      - The supply-current table left out the counter, whose flip-flops draw about 150 µA at 100 MHz without gating.
      - serious
-     - The counter is not on VDDA, so supply_current measures the analog macro alone on transistors. The counter's gating and the flow's power report come with the counter.
-     - supply_current, the flow's power report (pending)
+     - The counter is not on VDDA, so supply_current measures the analog macro alone on transistors. The counter's timer, edge tracking and counts sit behind one clock gate (the kit's dlclkp) that is open only during the hold-off and a conversion. The routed counter draws 1.12 mW while converting (OpenSTA's default activity) and 155 µW idle at 100 MHz, against 7.44 µA on VDDA. The datasheet gives both beside the macro's current.
+     - supply_current, the flow's power figures (doc/notes/flow.md), logic_bench on the gated counter
    * - 9
      - A slow but running oscillator never trips a time-out based on the gap between edges, so done can come 50 ms late.
      - minor
-     - The conversion must end with done and saturated counts 2^18 clock cycles after start, or as soon as a count saturates. The counter is not built yet.
-     - logic_bench (pending)
+     - A conversion ends with done and both counts at 2^18 − 1 when 2^18 clock cycles have passed since its start was served, or as soon as a count would pass 2^18 − 1. The time-out needs its own timer, because an oscillator that stalls before its first edge leaves both counts at zero. The counter reuses its 18-bit hold-off timer for it.
+     - logic_bench, the stalled and saturating cases
    * - 10
      - At power-up the counter can start counting in fast mode while the generator still settles. An error of 2% in the low phase of two of the four periods reads about 6 °C high, and the start-up row accepts periods that are 20% off. Nothing tells the user when a reading becomes valid.
      - serious
-     - Not built yet. The counter must hold off its first conversion until the generator has settled, the time from supply and reset to the first valid reading must be specified, and that first reading must be checked against the settled one on transistors at every corner.
-     - first_conversion and counter in pending
+     - The counter holds off every conversion for 12000 clock cycles (120 µs) after reset, against the slowest settling of 94.2 µs from the start of the supply ramp. A start during the hold-off is served when it ends. The datasheet gives the time from reset to the first valid reading (at most 230 µs at the sign-off corners in fast mode).
+     - first_conversion on transistors at every corner (finding 18), logic_bench's hold-off case
    * - 11
      - Start-up margin was thinnest slow, hot and at low supply: 38.7 µs at ss, 1.62 V, 125 °C with resistors and capacitors low, against 16 µs to 21 µs at the sign-off corners and a limit of 50 µs. Tail A sat at 15 mV there, in deep triode at a fifth of its current, so clamp A slewed its load gates slowly and PG undershot. Layout wiring of 50 fF on PG and 20 fF on PG2 added only 0.2 µs.
      - serious
@@ -86,9 +86,29 @@ The plan was reviewed before design started, by reviewers who had only the speci
      - X settled slowly after power-up, and the benches read fast mode from a fixed 60 µs.
      - serious
      - Fast-mode X settles within 0.1 °C by 94.2 µs at the slowest corner (ss_cold). Fast mode is now read from 110 µs and SEL rises at 220 µs. The counter's hold-off comes from the same record.
-     - doc/notes/settling.md, first_conversion (pending)
+     - doc/notes/settling.md, first_conversion
    * - 16
      - Tail A sat below saturation (0.07 V at tt, 0.02 V at ff_hot) and could collapse at hot crossings.
      - moderate
      - The change of finding 11 lifts tail A to 0.17 V at tt and 0.07 V at ff_hot. It is still below saturation at 125 °C, where clamp A's current follows VE1, and every row is met at every corner and crossing.
      - the headroom ledger at every corner and crossing, on the schematic and on the extracted generator, in doc/notes/headroom.md and doc/notes/crossings.md
+   * - 17
+     - Skipping a whole period after a change of mode makes a fast conversion after a fine one take about 158 µs at ss_cold, against 150 µs. Dropping the skip instead mixes the undershoot of 4C and C, up to 0.03 in X.
+     - serious
+     - A conversion begins at the second OSC edge of either polarity after a change of mode and at the first edge otherwise. On the model, where every start changes the mode, the longest fast conversion is 135.8 µs at ss_cold. At ss_cold the 3C gate conducts poorly near the top of the trip window, so the phase after the second edge still carries 2.1e-3 of X from the change, about 0.09 °C over a fine conversion (doc/notes/model.md).
+     - fast_time on the model with a change of mode, logic_bench's change-of-mode cases
+   * - 18
+     - A first-reading row that compares two counter readings is decided by quantisation, not by settling. The difference of two fast readings at ff_hot has σ 0.20 °C, so a settled part would miss a 0.25 °C bound at one clock phase in five.
+     - serious
+     - X is taken from the OSC waveform over the counter's own first window after power-up and over the settled fast conversion's window, and the two must agree within 0.1 °C. Separately, the counter's counts must equal the counts computed from the same waveform's crossings and the half-clock instants, within one count for each edge.
+     - first_conversion and counter_counts in the main bench, at every corner on transistors with the counter through d_cosim
+   * - 19
+     - The model's X is exactly I_PTAT/I_REF, but switch charge and edge asymmetry are fixed per turn and scale X as 1/t_high. At ff_hot a rise-fall difference of 5 ns or 3 fC per period alone gives 0.001.
+     - serious
+     - The model bench runs the integrator and trigger together, loaded as in the macro and with 10 fF on OSC, and solves the effective gain of each current into VCAP so that the model's phases equal the block's. The turn delays and the PHB-to-OSC edge offsets come from the same run. Agreement is taken with the jitter off, and x_error is at most 1.9e-4 at the three corners.
+     - model_agreement
+   * - 20
+     - A random start phase cannot break lock-in, because the locked spread is already the spread over start phases (0.11 °C in fine mode at ff_hot).
+     - minor
+     - The model bench reads 64 conversions at seeded clock phases at each point of a 0.05 °C grid, so a locked point shows as the worst standard deviation. No dither is built, because fine resolution is met (0.027 °C at ff_hot) with the jitter estimate. That estimate leaves out the current noise integrated on C, and a much smaller jitter would let lock-in show more.
+     - fine_resolution on the temperature grid
