@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 # Nevtik model agreement bench
 
-import os
-import sys
-
 import numpy as np
 
 from model_common import (
@@ -17,11 +14,12 @@ from model_common import (
     model_plusargs,
     print_parameters,
     progress,
+    run_bench,
     run_model,
     run_spice,
     write_currents,
 )
-from nevtik import ReadoutError, crossings, read_wrdata
+from nevtik import crossings, read_wrdata
 from nevtik.model_params import phase_ratio
 
 # X settles by 95 us after the 10 us supply ramp at the slowest corner
@@ -139,12 +137,7 @@ def main():
         figure(f"x_circuit_{mode}", x_circuit)
         errors.append(abs(x_model - x_circuit))
     figure("x_error", max(errors))
-    used = os.times()
-    progress(f"CPU time {used.user + used.system + used.children_user + used.children_system:.1f} s")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ReadoutError) as error:
-        sys.exit(f"agreement.py: {error}")
+    run_bench(main, "agreement.py")

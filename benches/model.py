@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 # Nevtik model bench
 
-import os
-import sys
 from collections import defaultdict
 
 import numpy as np
@@ -17,6 +15,7 @@ from model_common import (
     model_plusargs,
     print_parameters,
     progress,
+    run_bench,
     run_model,
     write_currents,
 )
@@ -88,12 +87,7 @@ def main():
         figure(f"{mode}_read_offset_c", np.mean(means) - where["temp"])
         figure(f"{mode}_res_c", spread)
         figure(f"{mode}_time_us", max(durations[mode]) / 1e3)
-    used = os.times()
-    progress(f"CPU time {used.user + used.system + used.children_user + used.children_system:.1f} s")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ReadoutError) as error:
-        sys.exit(f"model.py: {error}")
+    run_bench(main, "model.py")

@@ -73,6 +73,16 @@ def progress(text):
     print(f"# {text}", flush=True)
 
 
+def run_bench(main, name):
+    # Run the bench, report its CPU time and turn its errors into a failing exit
+    try:
+        main()
+    except (BenchError, ReadoutError) as error:
+        sys.exit(f"{name}: {error}")
+    used = os.times()
+    progress(f"CPU time {used.user + used.system + used.children_user + used.children_system:.1f} s")
+
+
 def run_spice(where, name, text):
     deck = where["dir"] / f"{name}.sp"
     log = where["dir"] / f"{name}.log"
