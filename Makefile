@@ -80,15 +80,17 @@ flow:
 	SIGNOFF_DIR=$(CURDIR)/build/flow sh flow/run.sh
 
 # Oscillator model
-# The bench runs one model and counter for each point of its temperature grid, so
-# MODEL_POINTS must match GRID_POINTS in benches/model_common.py.
+# The binary holds one model and counter for each point of the bench's temperature
+# grid, so its size is read from GRID_POINTS in benches/model_common.py.
 # The C++ is built at -O2, which runs about a sixth faster than Verilator's default -Os.
-MODEL_POINTS := 29
-MODEL_SOURCES := model/nevtik_osc_model.sv model/nevtik_model_bench.sv rtl/nevtik_counter.sv
+MODEL_GRID := benches/model_common.py
+MODEL_POINTS = $(shell sed -n 's/^GRID_POINTS = \([0-9][0-9]*\)$$/\1/p' $(MODEL_GRID))
+MODEL_SOURCES := model/nevtik_random.sv model/nevtik_osc_model.sv model/nevtik_model_bench.sv rtl/nevtik_counter.sv
 
 model: build/model/Vnevtik_model_bench
 
-build/model/Vnevtik_model_bench: $(MODEL_SOURCES)
+build/model/Vnevtik_model_bench: $(MODEL_SOURCES) $(MODEL_GRID)
+	@[ -n "$(MODEL_POINTS)" ] || { echo "model: no GRID_POINTS in $(MODEL_GRID)" >&2; exit 1; }
 	verilator --binary --timing -O3 -Wno-INITIALDLY -Wno-ZERODLY -GPOINTS=$(MODEL_POINTS) \
 		--top-module nevtik_model_bench -Mdir build/model --build-jobs 2 \
 		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" $(MODEL_SOURCES)

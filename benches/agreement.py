@@ -20,7 +20,7 @@ from model_common import (
     write_currents,
 )
 from nevtik import crossings, read_wrdata
-from nevtik.model_params import phase_ratio
+from nevtik.measure import analog_edges, window_ratio
 
 # X settles by 95 us after the 10 us supply ramp at the slowest corner
 RAMP = 10e-6
@@ -59,13 +59,6 @@ wrdata agreement_wave.txt v(osc) v(sel)
 """
 
 
-def merged_edges(rising, falling):
-    edges = np.concatenate((rising, falling))
-    levels = np.concatenate((np.ones(rising.size, dtype=int), np.zeros(falling.size, dtype=int)))
-    order = np.argsort(edges)
-    return edges[order], levels[order]
-
-
 def mode_ratios(edges, levels, sel_rise):
     # Fast from the first rise after settling, fine a whole period after the second edge after SEL rises
     settled = np.flatnonzero((edges >= SETTLED) & (levels == 1))
@@ -79,8 +72,9 @@ def mode_ratios(edges, levels, sel_rise):
     if after.size < 2:
         raise BenchError("fewer than 2 OSC edges after SEL rises")
 
-    x_fast = phase_ratio(edges, levels, fast_first, PERIODS)
-    x_fine = phase_ratio(edges, levels, int(after[1]) + 2 * SKIP_FINE, PERIODS)
+    fine_first = int(after[1]) + 2 * SKIP_FINE
+    x_fast = window_ratio(edges, levels, fast_first, fast_last)
+    x_fine = window_ratio(edges, levels, fine_first, fine_first + 2 * PERIODS)
     return x_fast, x_fine
 
 
@@ -115,11 +109,10 @@ def main():
     run_spice(where, "agreement_circuit", circuit_deck(where, sel_rise, stop))
     time, traces = read_wrdata(where["dir"] / "agreement_wave.txt", ["v(osc)", "v(sel)"])
     threshold = where["vdd"] / 2
-    rising, falling = crossings(time, traces["v(osc)"], threshold)
     sel_cross, _ = crossings(time, traces["v(sel)"], threshold)
     if sel_cross.size != 1:
         raise BenchError(f"SEL crosses its threshold {sel_cross.size} times")
-    circuit = mode_ratios(*merged_edges(rising, falling), float(sel_cross[0]))
+    circuit = mode_ratios(*analog_edges(time, traces["v(osc)"], threshold), float(sel_cross[0]))
 
     # Run the model without jitter at the corner's temperature, SEL at the same time
     temps = np.full(GRID_POINTS, where["temp"])

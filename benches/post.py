@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nevtik import ReadoutError, load_line, ratio_from_counts, read_wrdata, startup_time, worst  # noqa: E402
 from nevtik.cosim import (  # noqa: E402
-    analog_edges,
     conversion_window,
     count_slip,
     edge_lag,
@@ -20,6 +19,7 @@ from nevtik.cosim import (  # noqa: E402
     read_counter_log,
 )
 from nevtik.measure import (  # noqa: E402
+    analog_edges,
     best_fit_nonlinearity,
     check_polarity,
     first_rise,

@@ -107,10 +107,7 @@ module nevtik_model_bench #(
         );
 
         function automatic real uniform();
-            rng = rng ^ (rng >> 12);
-            rng = rng ^ (rng << 25);
-            rng = rng ^ (rng >> 27);
-            return (real'((rng * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+            return nevtik_random::uniform(rng);
         endfunction
 
         // Print every OSC edge of the model inside the window

@@ -44,12 +44,8 @@ module nevtik_osc_model #(
         return value;
     endfunction
 
-    // xorshift64* keeps the jitter draws the same in every simulator
     function automatic real uniform();
-        rng = rng ^ (rng >> 12);
-        rng = rng ^ (rng << 25);
-        rng = rng ^ (rng >> 27);
-        return (real'((rng * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+        return nevtik_random::uniform(rng);
     endfunction
 
     function automatic real gaussian();

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .readout import ReadoutError, _finite_number, _whole_number, crossings
+from .measure import window_ratio
+from .readout import ReadoutError, _finite_number, _whole_number
 
 # Periods of one conversion in each state of sel_fine
 PERIODS = {0: 4, 1: 16}
@@ -135,16 +136,6 @@ def read_counter_log(path) -> CounterLog:
 
 # Analog edges
 
-def analog_edges(time, volts, threshold) -> tuple[np.ndarray, np.ndarray]:
-    rising, falling = crossings(time, volts, threshold)
-
-    # Merge the crossings with the level that follows each
-    times = np.concatenate((rising, falling))
-    levels = np.concatenate((np.ones(rising.size, dtype=int), np.zeros(falling.size, dtype=int)))
-    order = np.argsort(times, kind="stable")
-    return times[order], levels[order]
-
-
 def conversion_window(edge_times, counting, periods, clock_period) -> tuple[int, int]:
     """Indices of the edge that began a conversion and of the edge 2M later."""
     edge_times = np.asarray(edge_times, dtype=float)
@@ -166,25 +157,6 @@ def conversion_window(edge_times, counting, periods, clock_period) -> tuple[int,
     if last >= edge_times.size:
         raise ReadoutError(f"the record ends {last - edge_times.size + 1} crossings before the conversion does")
     return first, last
-
-
-def window_ratio(edge_times, edge_levels, first, last) -> float:
-    """X = t_low / t_high over the phases between two edges."""
-    edge_times = np.asarray(edge_times, dtype=float)
-    edge_levels = np.asarray(edge_levels, dtype=int)
-    first = _whole_number(first, "first", 0)
-    last = _whole_number(last, "last", first + 2)
-    if last >= edge_times.size:
-        raise ReadoutError(f"edge {last} lies beyond the {edge_times.size} edges")
-    levels = edge_levels[first:last]
-    if np.any(levels[1:] == levels[:-1]):
-        raise ReadoutError("OSC edges do not alternate inside the window")
-    lengths = np.diff(edge_times[first:last + 1])
-    t_high = float(np.sum(lengths[levels == 1]))
-    t_low = float(np.sum(lengths[levels == 0]))
-    if t_high <= 0.0 or t_low <= 0.0:
-        raise ReadoutError("the window holds no whole high and low phase")
-    return t_low / t_high
 
 
 def half_clock_counts(edge_times, edge_levels, first, last, clock_period, first_rise) -> tuple[int, int]:

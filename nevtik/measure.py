@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .readout import ReadoutError, _finite_number, _trace, crossings, period_stats, ratio_from_waveform
+from .readout import ReadoutError, _finite_number, _trace, _whole_number, crossings, period_stats, ratio_from_waveform
 
 
 def window(time, *traces, start=None, stop=None) -> tuple[np.ndarray, ...]:
@@ -151,3 +151,36 @@ def settling_time(time, osc, threshold, tolerance, settled_periods=4, ramp_start
     if last >= len(periods) - settled_periods:
         raise ReadoutError(f"X has not settled within {tolerance:g} by the end of the record")
     return periods[last].end - ramp_start, float(settled)
+
+
+def analog_edges(time, volts, threshold) -> tuple[np.ndarray, np.ndarray]:
+    rising, falling = crossings(time, volts, threshold)
+
+    # Merge the crossings with the level that follows each
+    times = np.concatenate((rising, falling))
+    levels = np.concatenate((np.ones(rising.size, dtype=int), np.zeros(falling.size, dtype=int)))
+    order = np.argsort(times, kind="stable")
+    return times[order], levels[order]
+
+
+def window_ratio(edge_times, edge_levels, first, last) -> float:
+    """X = t_low / t_high over the phases between two edges."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    edge_levels = np.asarray(edge_levels, dtype=int)
+    first = _whole_number(first, "first", 0)
+    last = _whole_number(last, "last", first + 2)
+    if edge_times.ndim != 1 or edge_times.size != edge_levels.size:
+        raise ReadoutError("edge times and levels must be one-dimensional and of one length")
+    if last >= edge_times.size:
+        raise ReadoutError(f"a window to edge {last} needs {last + 1} edges, the record has {edge_times.size}")
+    if np.any(np.diff(edge_times[first:last + 1]) <= 0.0):
+        raise ReadoutError("edge times must increase")
+    levels = edge_levels[first:last]
+    if np.any(levels[1:] == levels[:-1]):
+        raise ReadoutError("OSC edges do not alternate inside the window")
+    lengths = np.diff(edge_times[first:last + 1])
+    t_high = float(np.sum(lengths[levels == 1]))
+    t_low = float(np.sum(lengths[levels == 0]))
+    if t_high <= 0.0 or t_low <= 0.0:
+        raise ReadoutError("the window holds no whole high and low phase")
+    return t_low / t_high

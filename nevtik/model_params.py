@@ -166,24 +166,6 @@ def jitter_seconds(output_noise, gain, slope):
     return output_noise / gain / slope
 
 
-def phase_ratio(edges, levels, first, periods):
-    """X over whole periods that start at edge index first, from sorted edge times and levels."""
-    edges = np.asarray(edges, dtype=float)
-    levels = np.asarray(levels, dtype=int)
-    if edges.ndim != 1 or edges.size != levels.size:
-        raise ReadoutError("edges and levels must be one-dimensional and of one length")
-    if np.any(np.diff(edges) <= 0.0):
-        raise ReadoutError("edge times must increase")
-    if np.any(levels[1:] == levels[:-1]):
-        raise ReadoutError("edges must alternate between rising and falling")
-    last = first + 2 * periods
-    if first < 0 or periods < 1 or last >= edges.size:
-        raise ReadoutError(f"{periods} whole periods from edge {first} need {last + 1} edges, the record has {edges.size}")
-    lengths = np.diff(edges[first:last + 1])
-    high = levels[first:last] == 1
-    return float(np.sum(lengths[~high]) / np.sum(lengths[high]))
-
-
 def worst_spread(readings):
     """Worst sample standard deviation over the points of a grid, and the point where it falls."""
     worst_value = -math.inf

@@ -5,15 +5,14 @@ import pytest
 
 from nevtik import ReadoutError
 from nevtik.cosim import (
-    analog_edges,
     conversion_window,
     count_slip,
     edge_lag,
     first_shift_c,
     half_clock_counts,
     read_counter_log,
-    window_ratio,
 )
+from nevtik.measure import analog_edges, window_ratio
 from synthetic import THRESHOLD, oscillation, trace
 
 CLOCK = 10e-9

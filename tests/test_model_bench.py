@@ -90,14 +90,14 @@ def test_model_alone_gives_the_current_ratio(tmp_path):
     for delays, offsets in (((0, 0), (0, 0)), ((40, 7), (3, 3))):
         edges, levels = run_alone(tmp_path, delays, offsets, 300e3)
         first = int(np.flatnonzero((edges > 20e-6) & (levels == 1))[0])
-        assert agreement.phase_ratio(edges, levels, first, 4) == pytest.approx(I_PTAT / I_REF, rel=2e-6)
+        assert agreement.window_ratio(edges, levels, first, first + 8) == pytest.approx(I_PTAT / I_REF, rel=2e-6)
 
 
 def test_model_alone_after_3c_joins(tmp_path):
     print("joining 3C at 100 us and reading fine X two periods later")
     edges, levels = run_alone(tmp_path, (20, 10), (0.4, 0.2), 100e3)
     after = np.flatnonzero(edges > 100e-6)
-    ratio = agreement.phase_ratio(edges, levels, int(after[1]) + 2, 2)
+    ratio = agreement.window_ratio(edges, levels, int(after[1]) + 2, int(after[1]) + 6)
     expected_high = 26e-12 * 0.6 / I_PTAT
     assert edges[after[3]] - edges[after[2]] == pytest.approx(
         expected_high if levels[after[2]] == 1 else 26e-12 * 0.6 / I_REF, rel=0.01)

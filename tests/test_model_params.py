@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from nevtik import ReadoutError
+from nevtik.measure import window_ratio
 from nevtik.model_params import (
     block_parameters,
     jitter_seconds,
     model_phases,
-    phase_ratio,
     ramp_average,
     solve_gains,
     worst_spread,
@@ -167,19 +167,19 @@ def test_jitter_seconds_known_answer():
         jitter_seconds(float("nan"), 2.0, 1e6)
 
 
-def test_phase_ratio_known_and_swapped():
+def test_window_ratio_known_and_swapped():
     print("reading X = 0.8 from alternating edges, then from the inverted record")
     edges = np.cumsum([1.0] + [10.0, 8.0] * 4)
     levels = np.array([1, 0] * 4 + [1])
-    assert phase_ratio(edges, levels, 0, 2) == pytest.approx(0.8)
-    assert phase_ratio(edges, 1 - levels, 0, 2) == pytest.approx(1.25)
-    assert phase_ratio(edges, levels, 1, 2) == pytest.approx(0.8)
+    assert window_ratio(edges, levels, 0, 4) == pytest.approx(0.8)
+    assert window_ratio(edges, 1 - levels, 0, 4) == pytest.approx(1.25)
+    assert window_ratio(edges, levels, 1, 5) == pytest.approx(0.8)
     with pytest.raises(ReadoutError, match="need"):
-        phase_ratio(edges, levels, 4, 4)
+        window_ratio(edges, levels, 4, 12)
     with pytest.raises(ReadoutError, match="alternate"):
-        phase_ratio(edges, np.ones(edges.size, dtype=int), 0, 2)
+        window_ratio(edges, np.ones(edges.size, dtype=int), 0, 4)
     with pytest.raises(ReadoutError):
-        phase_ratio(edges[::-1], levels, 0, 2)
+        window_ratio(edges[::-1], levels, 0, 4)
 
 
 def test_worst_spread_in_both_orders():
