@@ -94,6 +94,17 @@ The whole run took 387 s of CPU and 198 s of wall time with two jobs. The model 
 
 The gate that joins 3C barely conducts near the top of the window at ss_cold. In fine mode the up-ramp slope, read in tenths of the high phase, gives 29 pF over the first half and 11 to 18 pF over the last third, and the down-ramp stalls right after the turn while 3C catches up. The block run's two ramp estimates of C in fine mode are 24.3 pF and 37.2 pF. X is unaffected in steady state, but the phase that follows the corrupted one after SEL rises is not yet a whole one. In the whole-circuit run at ss_cold, X over the two periods that begin at the second OSC edge after SEL rises is 0.76178 against 0.75964 one period later, a difference of 2.1e-3. Over a 16-period conversion that is roughly 3e-4 in X (0.09 °C) on the first fine reading after a fast one. The agreement bench skips one more fine period for this reason. The integrator's comment that the gate adds only tens of ns per turn holds at tt and ff_hot (fine gains of 1.01 and 1.005) but not at ss_cold.
 
+## Failures met while building the benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| x_error 2.05e-3 at ss_cold, against 0.001, when the fine window began at the second OSC edge after SEL rose | the slow 3C gate of the Findings above, so that window still held the change of mode | the agreement bench skips one more fine period in both the model and the circuit; 0.9e-4 since |
+| A fault run read 1.75 °C of fine resolution at ff_hot | in Verilator 5.046 the model waited on SEL inside a fork and missed a change 68 ps after a turn | the model watches SEL in an always block of its own |
+| The model bench's start raced the counter in Verilator | the bench drove start on the clock's sampling edge | the bench changes every stimulus on the falling clock edge |
+| The first generator deck took 45 s at tt and 109 s at ss_cold | every point of a 20 mV sweep of the IPTAT pin fell back to gmin stepping | the output slope is taken from one AC point |
+
+These came from single-corner runs of `signoff sim signoff/nevtik.toml model` and `agreement` while the benches were built, before the run named above.
+
 ## Planted fault
 
 tests/faults/integrator_cap_unit.patch wires one unit of the 3C array to VCAP, so C in fast mode grows from four units to five. Run on a copy of the project with `signoff sim signoff/nevtik.toml model --corner tt,ss_cold,ff_hot -j 2`, fast_time at ss_cold is 168.7 µs against 150 µs, and the row fails there. The other model rows still pass.
