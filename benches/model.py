@@ -19,8 +19,8 @@ from model_common import (
     run_model,
     write_currents,
 )
+from model_params import worst_spread
 from nevtik import ReadoutError, load_line, ratio_from_counts
-from nevtik.model_params import worst_spread
 
 CONVERSIONS = 64
 HOLD_OFF_NS = 120e3

@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model_params import block_parameters, jitter_seconds, ramp_average  # noqa: E402
 from nevtik import ReadoutError, read_wrdata  # noqa: E402
-from nevtik.model_params import block_parameters, jitter_seconds, ramp_average  # noqa: E402
 
 MODEL_BINARY = ROOT / "build" / "model" / "Vnevtik_model_bench"
 

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# Reach the readout package and the bench helpers beside this file, also when a tool loads it
+BENCHES = Path(__file__).resolve().parent
+sys.path[:0] = [str(BENCHES.parent), str(BENCHES)]
 
-from nevtik import ReadoutError, load_line, ratio_from_counts, read_wrdata, startup_time, worst  # noqa: E402
-from nevtik.cosim import (  # noqa: E402
+from cosim import (  # noqa: E402
     conversion_window,
     count_slip,
     edge_lag,
@@ -18,6 +19,7 @@ from nevtik.cosim import (  # noqa: E402
     half_clock_counts,
     read_counter_log,
 )
+from nevtik import ReadoutError, load_line, ratio_from_counts, read_wrdata, startup_time, worst  # noqa: E402
 from nevtik.measure import (  # noqa: E402
     analog_edges,
     best_fit_nonlinearity,
@@ -44,7 +46,7 @@ WINDOW_LEAD = 100e-9
 
 # Speeds of the main bench's conversions: fast at power-up, fast settled, fine
 MAIN_SPEEDS = (0, 0, 1)
-COSIM_BUILD = Path(__file__).resolve().parent.parent / "build/cosim/nevtik_cosim.vvp"
+COSIM_BUILD = BENCHES.parent / "build/cosim/nevtik_cosim.vvp"
 
 # Settling band of fast-mode X, in degrees
 SETTLING_C = 0.1

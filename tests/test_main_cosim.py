@@ -3,8 +3,7 @@
 import numpy as np
 import pytest
 
-from nevtik import ReadoutError
-from nevtik.cosim import (
+from cosim import (
     conversion_window,
     count_slip,
     edge_lag,
@@ -12,6 +11,7 @@ from nevtik.cosim import (
     half_clock_counts,
     read_counter_log,
 )
+from nevtik import ReadoutError
 from nevtik.measure import analog_edges, window_ratio
 from synthetic import THRESHOLD, oscillation, trace
 

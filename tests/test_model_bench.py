@@ -1,17 +1,13 @@
 # Model and agreement benches, and the SystemVerilog model alone
 
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import agreement  # noqa: E402
-import model  # noqa: E402
-from model_common import GRID_POINTS, MODEL_BINARY, BenchError  # noqa: E402
+import agreement
+import model
+from model_common import GRID_POINTS, MODEL_BINARY, BenchError
 
 I_PTAT = 0.5e-6
 I_REF = 0.6e-6

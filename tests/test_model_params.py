@@ -3,9 +3,7 @@
 import numpy as np
 import pytest
 
-from nevtik import ReadoutError
-from nevtik.measure import window_ratio
-from nevtik.model_params import (
+from model_params import (
     block_parameters,
     jitter_seconds,
     model_phases,
@@ -13,6 +11,8 @@ from nevtik.model_params import (
     solve_gains,
     worst_spread,
 )
+from nevtik import ReadoutError
+from nevtik.measure import window_ratio
 
 VDD = 1.8
 THRESHOLD = VDD / 2

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import window_ratio
-from .readout import ReadoutError, _finite_number, _whole_number
+from nevtik.measure import window_ratio
+from nevtik.readout import ReadoutError, _finite_number, _whole_number
 
 # Periods of one conversion in each state of sel_fine
 PERIODS = {0: 4, 1: 16}

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .readout import ReadoutError, _finite_number, _trace, crossings
+from nevtik.readout import ReadoutError, _finite_number, _trace, crossings
 
 # Part of each phase that the slope fit skips at either end
 RAMP_MARGIN = 0.25

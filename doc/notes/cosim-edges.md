@@ -1,6 +1,6 @@
 # OSC edges at the counter in the whole-circuit run
 
-In the main bench, OSC reaches the counter through an XSPICE adc_bridge with its threshold at VDDA/2 (in_low = in_high) and its delay cut to 1 ps. The bridge is evaluated only at the analog time points that ngspice accepts, so the counter sees each edge at the first time point after the crossing, plus 1 ps. The wrapper (tb/nevtik_cosim.sv) logs `$realtime` at every change of osc, and the post-processing pairs each logged edge with the crossing of the OSC waveform at VDDA/2, interpolated linearly between the same time points (`edge_lag` in nevtik/cosim.py). Each edge of the logic must match a crossing of the same polarity, one for one, or the bench fails.
+In the main bench, OSC reaches the counter through an XSPICE adc_bridge with its threshold at VDDA/2 (in_low = in_high) and its delay cut to 1 ps. The bridge is evaluated only at the analog time points that ngspice accepts, so the counter sees each edge at the first time point after the crossing, plus 1 ps. The wrapper (tb/nevtik_cosim.sv) logs `$realtime` at every change of osc, and the post-processing pairs each logged edge with the crossing of the OSC waveform at VDDA/2, interpolated linearly between the same time points (`edge_lag` in benches/cosim.py). Each edge of the logic must match a crossing of the same polarity, one for one, or the bench fails.
 
 | Corner | Edges from the first conversion on | Largest lag | Median lag | Time step at the crossing, median and largest |
 |---|---|---|---|---|
@@ -12,4 +12,4 @@ The lag is 1 ps plus up to one time step (at most 0.98 of the step that holds th
 
 The one exception is the crossing during the supply ramp, at about 5 µs, where OSC follows VDDA up through the threshold slowly and the time step is the full 20 ns. The logic sees it 3.1 ns (tt), 5.2 ns (ss_cold) and 4.5 ns (ff_hot) late. That edge lies more than 100 µs before the first conversion begins and is not counted, so the printed figures edge_lag_max_ps and edge_lag_median_ps cover the edges from the first conversion's first edge on.
 
-The figures are from the schematic of the integrator and trigger with the drawn generator and start-up extracted (the sign-off's view), run by `signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot -j 2`. The table's rows are the bench's own figures, and the ramp crossing and the time steps were read from the same run's main_wave.txt and main_counter.txt with the functions of nevtik/cosim.py.
+The figures are from the schematic of the integrator and trigger with the drawn generator and start-up extracted (the sign-off's view), run by `signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot -j 2`. The table's rows are the bench's own figures, and the ramp crossing and the time steps were read from the same run's main_wave.txt and main_counter.txt with the functions of benches/cosim.py.

@@ -1,8 +1,12 @@
 # Crossings of the specification's ranges
 
-The sign-off corners pair slow process with low supply and cold, and fast process with high supply and heat. The crossings below take every other combination: ss and ff, each at 1.62 V and 1.98 V, each at -40 °C and 125 °C, each with the resistors and capacitors moving with the transistors (ss high, ff low) and against them. They are the 16 corners of benches/crossings.toml, which includes the sign-off configuration, so CI never runs them. A corner name reads process, VDDA, temperature and passives (ss_1v62_125_rclow is ss, 1.62 V, 125 °C, resistors and capacitors low).
+The sign-off corners pair slow process with low supply and cold, and fast process with high supply and heat. The crossings take every other combination: ss, ff, sf and fs, each at 1.62 V and 1.98 V, each at -40 °C and 125 °C, each with the resistors and capacitors low and high. They are the 32 corners of benches/crossings.toml, which includes the sign-off configuration, so CI never runs them. A corner name reads process, VDDA, temperature and passives (ss_1v62_125_rclow is ss, 1.62 V, 125 °C, resistors and capacitors low).
 
-You make the record with `make crossings`, which runs `signoff sim benches/crossings.toml dcsweep stability startup oscillator main supply headroom settling --corner CROSSINGS --schematic -j 4 --out build/crossings` and collects the figures with tools/crossings_table.py into build/crossings/table.md. The supply bench runs at 27 °C at each crossing, because its row sets that temperature. The schematic tables below are that run (14.7 minutes on 4 jobs), on the present netlists, after the clamp tails were written as their drawn fingers (see the note on the generator tails).
+You make the record with `make crossings`. It runs `signoff sim benches/crossings.toml dcsweep stability startup oscillator main supply headroom settling --corner CROSSINGS --schematic -j 4 --out build/crossings` at all 32 crossings, then `signoff sim benches/crossings.toml accuracy --corner COLD --schematic -j 4 --out build/crossings_accuracy` with the accuracy row's 8 samples at the eight crossings at 1.62 V and -40 °C, where clamp pair A has the least headroom. The accuracy run is the long one: at a single crossing (`signoff sim benches/crossings.toml accuracy --corner sf_1v62_m40_rclow --schematic -j 2`) its 8 samples took 9.8 minutes on 2 jobs and 19.4 CPU-minutes. tools/crossings_table.py collects both runs into build/crossings/table.md. Its first table gives every row on the benches' figures with its limit and the crossings where it is judged, and the crossing figures below it. The supply bench runs at each crossing at the temperatures that its rows set (27 °C for supply_step), not at the crossing's own.
+
+A row that the specification states at tt alone (function_typical, 1 °C) is listed as not judged at the crossings, where the 10 °C row function_corners holds the same figure. signoff sim applies every row to every corner that `--corner` names, so its own table (spec/table.md in each run folder) marks function_typical missed wherever a crossing reads more than 1 °C off, and exits 1. `make crossings` then exits 1 too and says so in its last lines, as it does when table.md finds a crossing row missed or a figure missing.
+
+The schematic tables below predate the sf and fs crossings and the accuracy run. They are the run of the 16 ss and ff crossings by the first command above, when the supply bench ran at 27 °C alone (14.7 minutes on 4 jobs), on the present netlists, after the clamp tails were written as their drawn fingers (see the note on the generator tails). The run of all 32 crossings has not been made yet.
 
 ## Rows at the crossings
 
@@ -14,7 +18,7 @@ You make the record with `make crossings`, which runs `signoff sim benches/cross
 | supply_step (at 27 °C) | 0.36 °C | ss with resistors and capacitors low | 0.5 °C |
 | function_corners | 2.86 °C | ff_1v62_m40_rclow | 10 °C |
 
-Every row is met. Signoff's own table of this run (build/crossings/spec/table.md) also lists function_typical as missed, because `--corner` applies the 1 °C row, which the specification states at tt alone, to every crossing, and `make crossings` exits non-zero for that reason. Four crossings read more than 1 °C from the fixed line without correction, all at 1.62 V and -40 °C: 2.86 °C (ff, resistors and capacitors low), 2.20 °C (ss, low), 1.42 °C (ff, high) and 1.18 °C (ss, high, the same as ss_cold). At 1.98 V and -40 °C the same four read 0.19 °C to 0.35 °C, so at -40 °C the reading moves by up to 2.7 °C between the ends of the supply range, against at most 0.36 °C at 27 °C, where the supply_step row judges it. The 1.62 V, -40 °C crossings are also where the clamp A pair keeps the least voltage (0.10 V to 0.12 V) and, with resistors and capacitors low, the IPTAT cascode (0.15 V at ss); which of them moves X was not traced. No row judges the supply at -40 °C, and the specification's 10 °C row for the uncorrected reading holds. No block stopped working.
+Every row is met. Signoff's own table of this run (build/crossings/spec/table.md) also lists function_typical as missed, for the reason given above. Four crossings read more than 1 °C from the fixed line without correction, all at 1.62 V and -40 °C: 2.86 °C (ff, resistors and capacitors low), 2.20 °C (ss, low), 1.42 °C (ff, high) and 1.18 °C (ss, high, the same as ss_cold). At 1.98 V and -40 °C the same four read 0.19 °C to 0.35 °C, so at -40 °C the reading moves by up to 2.7 °C between the ends of the supply range, against at most 0.36 °C at 27 °C, where the supply_step row judges it. The 1.62 V, -40 °C crossings are also where the clamp A pair keeps the least voltage (0.10 V to 0.12 V) and, with resistors and capacitors low, the IPTAT cascode (0.15 V at ss); which of them moves X was not traced. No row judges the supply at -40 °C, and the specification's 10 °C row for the uncorrected reading holds. No block stopped working.
 
 Before the repair of clamp A (see the note on tail A), start-up read 40.0 µs at ss_1v62_125_rclow, the thinnest case, and the repair was checked at these crossings.
 
@@ -22,7 +26,7 @@ The oscillator block bench, which drives the integrator and trigger from ideal c
 
 ## On the drawn generator and start-up
 
-`make crossings-extracted` runs `signoff sim benches/crossings.toml startup dcsweep headroom --corner CROSSINGS -j 4 --out build/crossings_extracted` on the extracted generator and start-up (the integrator and trigger stay on the schematic, as they are not drawn) and collects build/crossings_extracted/table.md. The drawn cells meet the rows at every crossing:
+`make crossings-extracted` runs `signoff sim benches/crossings.toml startup dcsweep headroom --corner CROSSINGS -j 4 --out build/crossings_extracted` on the extracted generator and start-up (the integrator and trigger stay on the schematic, as they are not drawn) and collects build/crossings_extracted/table.md. The tables below are its run of the 16 ss and ff crossings, where the drawn cells meet the rows at every crossing:
 
 | Row | Worst at the crossings, extracted | Where | Schematic | Limit |
 |---|---|---|---|---|

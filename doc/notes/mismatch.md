@@ -1,6 +1,6 @@
 # Mismatch of the accuracy row
 
-The accuracy row corrects X at 27 °C with the slope of the fixed line and reads the error at -40, 0, 85 and 125 °C in both modes. CI draws 8 mismatch samples at each sign-off corner. The record below draws 100 at tt and 30 at each of ss_cold and ff_hot, on the schematic with the kit's mismatch models.
+The accuracy row corrects X at 27 °C with the slope of the fixed line and reads the error at -40, 0, 85 and 125 °C in both modes. CI draws 8 mismatch samples at each sign-off corner. The record below draws 100 at tt and 30 at each of ss_cold and ff_hot, on the schematic with the kit's mismatch models. `make mismatch` also draws 30 at sf_cold, which this record does not hold yet, because that corner has not been run for it.
 
 You make it with `make mismatch`, which runs `signoff sim signoff/nevtik.toml accuracy --schematic --samples N --corner C -j $(MISMATCH_JOBS) --out build/mismatch/C` (3 jobs unless told) for each corner and collects the samples with tools/mismatch_table.py. The collector reads each sample's waveforms through the accuracy bench's own post-processing (benches/post.py), so every seed is read with the same windows. Sample N runs with ngspice's seed N.
 
