@@ -23,9 +23,11 @@ set wr_vecnames
 save v(osc) v(sel)
 
 * run both modes at each temperature
+* A 50 ns step ceiling reads X within 2e-5 of a 20 ns one and runs in 60% of
+* the time, which the sign-off's samples need (doc/notes/simulation-integration-method.md).
 foreach celsius -40 -25 -10 5 20 27 35 50 65 85 105 125
   option temp=$celsius
-  tran 20n 680u
+  tran 50n 680u
   wrdata linearity_{$celsius}.txt v(osc) v(sel)
   destroy all
 end

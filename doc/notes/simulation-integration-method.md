@@ -1,3 +1,15 @@
 # Simulation: trapezoidal ringing
 
 With ngspice's default trapezoidal integration the currents through the supply and SEL sources rang from step to step after each turn of the oscillator. Gear integration (`method=gear`) removes the ringing. It is set in the [spice] options of signoff/nevtik.toml and in the deck that tools/make_line.py writes, so the fixed line and the rows use the same method.
+
+## Step ceiling of the accuracy and linearity decks
+
+The accuracy row runs eight mismatch samples at four corners, five temperatures each, and it took about half of the sign-off's CPU time with the 20 ns step ceiling of the other decks. The accuracy and linearity decks now run `tran 50n 680u`. ngspice still controls each step by its truncation error at reltol 1e-4, and the ceiling only stops it from taking longer steps along the ramps. The nominal accuracy run on the schematic (`signoff sim signoff/nevtik.toml accuracy --corner C --schematic --samples 0`, with a scratch copy of the deck for the other ceilings) gave:
+
+| Ceiling | tt time | tt error_c | ff_hot time | ff_hot error_c | Largest change of any X |
+|---|---|---|---|---|---|
+| 20 ns | 138 s | 0.2594 °C | 147 s | 0.3480 °C | |
+| 50 ns | 80 s | 0.2607 °C | 93 s | 0.3512 °C | 2e-5 |
+| 100 ns | 56 s | 0.2488 °C | 77 s | 0.3457 °C | 4e-5 |
+
+At 50 ns every X moves by at most 2e-5 (0.007 °C) and the row's figure by at most 0.003 °C, a thousandth of its limit. At 100 ns the fast-mode figure moved by 0.011 °C, so the ceiling stays at 50 ns. The times were taken with other simulations sharing the machine. The fixed line comes from the linearity deck, so it is regenerated with the same ceiling.
