@@ -17,18 +17,25 @@ def _positive(value, name):
     return number
 
 
-def _before(times, edge):
-    index = np.searchsorted(times, edge, side="right") - 1
-    if index < 0:
-        raise ReadoutError(f"no crossing before the edge at {edge:.6g} s")
-    return float(times[index])
-
-
 def _after(times, edge):
     index = np.searchsorted(times, edge, side="right")
     if index >= times.size:
         raise ReadoutError(f"no crossing after the edge at {edge:.6g} s")
     return float(times[index])
+
+
+def _nearest(times, edge, low, high):
+    inside = times[(times > low) & (times < high)]
+    if inside.size == 0:
+        raise ReadoutError(f"no crossing between {low:.6g} s and {high:.6g} s")
+    return float(inside[np.argmin(np.abs(inside - edge))])
+
+
+def _trip_point(time, vcap, crossing, turn, slope):
+    # Continue the approaching ramp past the turn when TRIGB crosses after it
+    if crossing <= turn:
+        return float(np.interp(crossing, time, vcap))
+    return float(np.interp(turn, time, vcap)) + slope * (crossing - turn)
 
 
 def _ramp_slope(time, vcap, begin, end):
@@ -71,7 +78,7 @@ def block_parameters(time, vcap, trigb, phb, osc, threshold, current_up, current
     """Trip points, delays, offsets, C and effective currents of one mode's block run.
 
     A turn is an edge of PHB, which switches both currents. The trip point is VCAP where TRIGB,
-    the first sharpened copy of the trigger's output, crosses the threshold before that edge.
+    the first sharpened copy of the trigger's output, crosses the threshold nearest that edge.
     The OSC offsets run from the PHB edge to the OSC edge that follows it.
     """
     time, vcap = _trace(time, vcap)
@@ -100,21 +107,27 @@ def block_parameters(time, vcap, trigb, phb, osc, threshold, current_up, current
     # Measure each period
     rows = []
     for begin, middle, end in periods:
-        upper_cross = _before(trigb_rise, middle)
-        lower_cross = _before(trigb_fall, end)
-        if upper_cross < begin or lower_cross < middle:
-            raise ReadoutError(f"TRIGB does not cross inside the period from {begin:.6g} s")
+        # Take TRIGB's crossing on either side of the turn
+        # With a slow nfet and a fast pfet (sf) PHB rises with TRIGB and crosses the
+        # threshold tens of ps ahead of it, so that delay is slightly negative.
+        try:
+            upper_cross = _nearest(trigb_rise, middle, begin, end)
+            lower_cross = _nearest(trigb_fall, end, middle, end + (end - middle))
+        except ReadoutError as error:
+            raise ReadoutError(f"TRIGB does not cross inside the period from {begin:.6g} s: {error}") from None
+        slope_up = _ramp_slope(time, vcap, begin, middle)
+        slope_down = _ramp_slope(time, vcap, middle, end)
         rows.append({
             "t_high": middle - begin,
             "t_low": end - middle,
-            "v_upper": float(np.interp(upper_cross, time, vcap)),
-            "v_lower": float(np.interp(lower_cross, time, vcap)),
+            "v_upper": _trip_point(time, vcap, upper_cross, middle, slope_up),
+            "v_lower": _trip_point(time, vcap, lower_cross, end, slope_down),
             "delay_upper": middle - upper_cross,
             "delay_lower": end - lower_cross,
             "osc_fall_offset": _after(osc_fall, middle) - middle,
             "osc_rise_offset": _after(osc_rise, end) - end,
-            "slope_up": _ramp_slope(time, vcap, begin, middle),
-            "slope_down": _ramp_slope(time, vcap, middle, end),
+            "slope_up": slope_up,
+            "slope_down": slope_down,
         })
     values = {name: float(np.mean([row[name] for row in rows])) for name in rows[0]}
     if not (values["slope_up"] > 0.0 and values["slope_down"] < 0.0):

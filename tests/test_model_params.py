@@ -40,7 +40,7 @@ def step_trace(edges, start_high, end):
     return np.array(points)
 
 
-def block_record(periods=6, up=I_UP, down=I_DOWN):
+def block_record(periods=6, up=I_UP, down=I_DOWN, delay_lower=DELAY_LOWER):
     """Ramp-and-delay oscillator with known parameters, sampled as ngspice would write it."""
     slope_up = up / C
     slope_down = down / C
@@ -60,8 +60,8 @@ def block_record(periods=6, up=I_UP, down=I_DOWN):
 
         # low phase down to the lower trip point, then one delay
         crossing = time + (vcap - V_LOWER) / slope_down
-        turn = crossing + DELAY_LOWER
-        vcap = V_LOWER - slope_down * DELAY_LOWER
+        turn = crossing + delay_lower
+        vcap = V_LOWER - slope_down * delay_lower
         trigb_edges.append(crossing)
         phb_edges.append(turn)
         osc_edges.append(turn + RISE_OFFSET)
@@ -107,6 +107,16 @@ def test_block_parameters_effective_current():
     assert values["c"] == pytest.approx(0.75 * C, rel=1e-6)
     assert values["gain_up"] * (I_UP / 2) / values["c"] == pytest.approx(I_UP / C, rel=1e-5)
     assert values["gain_down"] * I_DOWN / values["c"] == pytest.approx(I_DOWN / C, rel=1e-5)
+
+
+def test_block_parameters_turn_ahead_of_trigb():
+    print("letting PHB cross 0.1 ns ahead of TRIGB at the lower turn, as at sf")
+    time, (vcap, trigb, phb, osc) = block_record(delay_lower=-0.1e-9)
+    values = block_parameters(time, vcap, trigb, phb, osc, THRESHOLD, I_UP, I_DOWN)
+    assert values["delay_lower"] == pytest.approx(-0.1e-9, rel=1e-3)
+    assert values["delay_upper"] == pytest.approx(DELAY_UPPER, rel=1e-4)
+    assert values["v_lower"] == pytest.approx(V_LOWER, abs=1e-6)
+    assert values["x_block"] == pytest.approx(I_UP / I_DOWN, rel=1e-6)
 
 
 def test_block_parameters_swapped_edges_fail():

@@ -108,3 +108,7 @@ These came from single-corner runs of `signoff sim signoff/nevtik.toml model` an
 ## Planted fault
 
 tests/faults/integrator_cap_unit.patch wires one unit of the 3C array to VCAP, so C in fast mode grows from four units to five. Run on a copy of the project with `signoff sim signoff/nevtik.toml model --corner tt,ss_cold,ff_hot -j 2`, fast_time at ss_cold is 168.7 µs against 150 µs, and the row fails there. The other model rows still pass.
+
+## TRIGB behind the turn at sf_cold
+
+The model bench stopped at sf_cold with "TRIGB does not cross inside the period". With a slow nfet and a fast pfet, PHB rises with TRIGB at the upper turn and crosses the threshold 27 ps ahead of it, and the extraction only looked for a TRIGB crossing before the turn. It now takes TRIGB's crossing nearest the turn, on either side, and when the crossing comes after the turn it continues the approaching ramp past the turn to find the trip point, so the trip point and the delay stay consistent. The upper delay is then -0.027 ns in fast mode. On the generator of that time, `signoff sim signoff/nevtik.toml model agreement --corner sf_cold --schematic -j 2` gave fast_res_c 0.066 °C, fast_time 87.6 µs, fine_res_c 0.011 °C, fine_time 933 µs and x_error 2.3e-4. At every other corner TRIGB crosses well ahead of the turn, and the extraction reads the same crossing as before.
