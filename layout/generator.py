@@ -3,7 +3,10 @@
 import klayout.db as db
 
 import devices as d
+import frame
 import passives as p
+import rows as r
+from rows import Item, Row
 
 NAME = "nevtik_generator"
 PORTS = ["VDDA", "VSSA", "PG", "NB", "IPTAT", "IREF"]
@@ -12,440 +15,536 @@ PORTS = ["VDDA", "VSSA", "PG", "NB", "IPTAT", "IREF"]
 # and never become ports. Names are the schematic's, flattened.
 PROBED = {
     "PG2": "PG2", "VE1": "VE1", "VR1": "VR1", "VR2": "VR2", "TAILA": "TAILA", "TAILB": "TAILB",
-    "PC": "XCORE_PC", "DIODE_A": "XCLA_DIODE", "DIODE_B": "XCLB_DIODE",
+    "PC": "XCORE_PC", "DIODE_A": "XCLA_DIODE", "DIODE_B": "XCLB_DIODE", "VE2": "XCORE_VE2",
     "S1": "XCORE_S1", "S3": "XCORE_S3", "SR1": "XCORE_SR1", "SR2": "XCORE_SR2",
 }
 
 # Device sizes, as in the schematic
 SOURCE = dict(kind="pfet_01v8", w=13.0, l=15.3, series=3)
 SOURCE_DUMMY = dict(kind="pfet_01v8", w=39.0, l=15.3, fingers=3)
+CASCODE = dict(kind="pfet_01v8", w=40.0, l=1.0, fingers=4)
 R2_SOURCE = dict(kind="pfet_01v8", w=7.0, l=14.0)
 LOAD = dict(kind="pfet_01v8", w=36.0, l=14.0, fingers=2)
 PAIR_A = dict(kind="nfet_01v8_lvt", w=32.0, l=8.0, fingers=2)
 PAIR_B = dict(kind="nfet_01v8_lvt", w=16.0, l=16.0)
-TAIL_A_FINGERS = 6
-CASCODE = dict(kind="pfet_01v8", w=40.0, l=1.0, fingers=4)
+BIAS_UNIT = dict(kind="nfet_01v8", w=2.0, l=8.0)
 MIM_MILLER = (63.0, 63.0)
 MIM_HOLD = (32.0, 32.0)
 
-# Routing: met1 stubs from each pin to horizontal met2 lanes, lanes out to
-# vertical met1 trunks in the spine
-LANE_FIRST = 0.6
-LANE_PITCH = 0.7
-LANE_WIDTH = 0.32
-STUB_WIDTH = 0.26
+# Matched orders
+PNP_ORDER = [
+    "D D  D  D  D",
+    "D Q2 Q2 Q2 D",
+    "D Q2 Q1 Q2 D",
+    "D Q2 Q2 Q2 D",
+    "D D  D  D  D",
+]
+SOURCE_ORDER = ["D", "S1", "S2", "S3", "S2", "S1", "S4", "S1", "S2", "S3", "S2", "S1", "D"]
+NB_ORDER = ["D", "TA", "TB", "TA", "TA", "NB", "PC", "TA", "TA", "TB", "TA", "D"]
+R2_SOURCE_ORDER = ["D", "SR1", "SR1", "SR2", "SR1", "SR1", "SR1", "SR1", "SR2", "SR1", "SR1", "D"]
+LOAD_ORDER = ["D", "ML1", "ML2", "ML2", "ML1", "D"]
+PAIR_ORDER = ["D", "1", "2", "2", "1", "1", "2", "2", "1", "D"]
+R_SEGMENTS = 51
+R1_POSITIONS = [6, 19, 31, 44]
+RZ_SEGMENTS = 30
+
+# Room left for clamp A's next units: a band of pfet units beside the clamp A
+# loads and more w=2 l=8 units at the end of the NB mirror row
+ROOM_BAND = 24.0
+ROOM_NB_ROW = 60.0
+
+# Spine slots from the source column outward. A slot may carry two nets at
+# different heights. VSSA slots shield loop A's nets from loop B's.
+SPINE = [
+    ["S3"], ["S4"], ["S1"], ["S2"], ["SR2"], ["PC"], ["PG"],
+    ["VSSA"],
+    ["VE1"], ["VR1", "VR2"],
+    ["VSSA"],
+    ["DIODE_A", "DIODE_B"], ["TAILA"],
+    ["VSSA"],
+    ["TAILB"], ["PG2", "NB"],
+]
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.4
-DEVICE_GAP = 1.2
-TAP_HALF = 0.205
-TAP_CLEAR = 0.4
-BLOCK_GAP = 4.0
-EXIT_MARGIN = 1.5
+SPINE_CLEAR = 0.8
+BLOCK_GAP = 2.0
+PIN_WIDTH = 1.0
+SUPPLY_PIN = 3.0
 
 
-# Units, drawn once each
-
-class Unit:
-    def __init__(self, cell, mos):
-        self.cell = cell
-        self.width = mos.bbox[2] - mos.bbox[0]
-        self.top = mos.bbox[3]
-        self.sd = [((box[0] + box[2]) / 2.0, box[1]) for box in mos.sd]
-        strap = mos.gate["top"]
-        self.gate = ((strap[0] + strap[2]) / 2.0, (strap[1] + strap[3]) / 2.0)
+def check(name, places, groups, axis=0):
+    return r.check_centroids(name, places, groups, axis)
 
 
-UNITS = {}
+def keep_out(block, x0, y0, x1, y1):
+    block.keepouts.append((x0, y0, x1, y1))
 
 
-def unit(layout, name, kind, w, l, fingers=1, series=1):
-    key = (id(layout), name)
-    if key not in UNITS:
-        cell = layout.create_cell(name)
-        mos = d.mos(cell, kind, w, l, 0.0, 0.0, fingers=fingers, series=series, gate="top", well=False)
-        UNITS[key] = Unit(cell, mos)
-    return UNITS[key]
-
-
-# Channels
-
-def plan_lanes(pins, exit_x):
-    """Lane number of each net's piece; pins are (x, y, net), nets from "_" stay inside."""
-    spans = {}
-    for x, _, net in pins:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    pieces = []
-    for net, (low, high) in spans.items():
-        if not net.startswith("_"):
-            low = exit_x
-        elif low == high:
-            raise RuntimeError(f"local net {net} has one pin")
-        pieces.append((low, high, net))
-    ends = []
-    placed = {}
-    for low, high, net in sorted(pieces):
-        for number, end in enumerate(ends):
-            if low > end + 1.0:
-                ends[number] = high
-                break
-        else:
-            number = len(ends)
-            ends.append(high)
-        placed[net] = (number, low, high)
-    return placed, len(ends)
-
-
-def draw_lanes(cell, pins, exit_x, edge, direction):
-    """Draw a channel whose first lane lies LANE_FIRST beyond edge; return its exits."""
-    placed, _ = plan_lanes(pins, exit_x)
-    exits = []
-    for net, (number, low, high) in placed.items():
-        lane_y = edge + direction * (LANE_FIRST + number * LANE_PITCH)
-        d.wire(cell, "met2", low, lane_y, high, lane_y, width=LANE_WIDTH)
-        for x, y, pin_net in pins:
-            if pin_net == net:
-                d.wire(cell, "met1", x, y, x, lane_y, width=STUB_WIDTH)
-                d.via(cell, x, lane_y, "met1", "met2")
-        if not net.startswith("_"):
-            exits.append((net, "met2", low, lane_y))
-    return exits
-
-
-def channel_depth(pins, exit_x):
-    _, count = plan_lanes(pins, exit_x)
-    return LANE_FIRST + max(count - 1, 0) * LANE_PITCH + LANE_WIDTH / 2.0 if count else 0.0
-
-
-def tap_strip(cell, kind, x0, x1, y, exit_x):
-    """A contacted tap along a row, joined on li1 to a via stack at the exit."""
-    implant = "nsdm" if kind == "n" else "psdm"
-    d.box(cell, "tap", x0, y - TAP_HALF, x1, y + TAP_HALF)
-    d.box(cell, implant, x0 - 0.125, y - TAP_HALF - 0.125, x1 + 0.125, y + TAP_HALF + 0.125)
-    steps = int((x1 - x0 - 0.41) / 0.5)
-    for step in range(steps + 1):
-        x = x0 + 0.205 + step * 0.5
-        d.box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    d.box(cell, "li1", exit_x - 0.165, y - 0.165, x1, y + 0.165)
-    d.via(cell, exit_x, y, "li1", "met2")
-    return (("VDDA" if kind == "n" else "VSSA"), "met2", exit_x, y)
-
-
-# MOS blocks
-
-def mos_block(layout, name, rows, kind):
-    """Rows of units from the bottom up, each row a list of (unit, gate net, S/D nets).
-
-    Every row has its S/D channel below it, its gate channel above it and a tap
-    strip beyond each. Nets not starting with "_" leave at the left edge.
-    Returns the cell and its exits.
-    """
-    cell = layout.create_cell(name)
-    placed_rows = []
-    x_min, x_max = 0.0, 0.0
-    for row in rows:
-        x = 0.0
-        items = []
-        for item in row:
-            items.append((x, item))
-            x += item[0].width + DEVICE_GAP
-        placed_rows.append(items)
-        x_max = max(x_max, x - DEVICE_GAP)
-    exit_x = x_min - EXIT_MARGIN - 1.0
-    tap_kind = "n" if kind == "pfet" else "p"
-
-    exits = []
-    y = 0.0
-    exits.append(tap_strip(cell, tap_kind, x_min - 0.5, x_max + 0.5, y, exit_x))
-    for items in placed_rows:
-        sd_pins = [(x + column_x, column_y, net)
-                   for x, (part, _, nets) in items for (column_x, column_y), net in zip(part.sd, nets)]
-        gate_pins = [(x + part.gate[0], part.gate[1], gate) for x, (part, gate, _) in items]
-        base = y + TAP_HALF + TAP_CLEAR + channel_depth(sd_pins, exit_x)
-        top = max(part.top for _, (part, _, _) in items)
-        for x, (part, _, _) in items:
-            p.place(cell, part.cell, x, base)
-        exits += draw_lanes(cell, [(x, base + py + 0.2, net) for x, py, net in sd_pins], exit_x, base, -1)
-        strap = max(part.gate[1] for _, (part, _, _) in items)
-        gate_pins = [(x, base + py, net) for x, py, net in gate_pins]
-        exits += draw_lanes(cell, gate_pins, exit_x, base + max(strap, top - 0.3), 1)
-        y = base + max(strap, top - 0.3) + channel_depth(gate_pins, exit_x) + TAP_CLEAR + TAP_HALF
-        exits.append(tap_strip(cell, tap_kind, x_min - 0.5, x_max + 0.5, y, exit_x))
-
-    if kind == "pfet":
-        d.box(cell, "nwell", x_min - 1.0, -TAP_HALF - 0.5, x_max + 1.0, y + TAP_HALF + 0.5)
-    return cell, exits
-
+# Source column
 
 def source_block(layout):
-    """PTAT sources in one column, common-centroid, a dummy at each end."""
-    part = unit(layout, "gen_source_unit", **SOURCE)
-    dummy = unit(layout, "gen_source_dummy", **SOURCE_DUMMY)
-    # branch 1 (S1) and branch 2 (S2) four units each, IPTAT (S3) two, IREF (S4) one
-    order = ["S1", "S2", "S3", "S2", "S1", "S4", "S1", "S2", "S3", "S2", "S1"]
-    rows = [[(dummy, "VDDA", ["VDDA"] * 4)]]
-    rows += [[(part, "PG", ["VDDA", net])] for net in order]
-    rows += [[(dummy, "VDDA", ["VDDA"] * 4)]]
-    return mos_block(layout, "gen_sources", rows, "pfet")
+    """PTAT source units in one column, common-centroid, a dummy at each end."""
+    part = r.unit(layout, "gen_source_unit", **SOURCE)
+    dummy = r.unit(layout, "gen_source_dummy", **SOURCE_DUMMY)
+    rows = []
+    for group in SOURCE_ORDER:
+        if group == "D":
+            rows.append(Row([Item("D", dummy, "VDDA", ["VDDA"] * len(dummy.sd))]))
+        else:
+            rows.append(Row([Item(group, part, "PG", [group, "VDDA"])], below=[[group]], above=[["PG"]]))
+    block = r.mos_block(layout, "gen_sources", "pfet", rows)
+    check("source column", block.places, ["S1", "S2", "S3", "S4", "D"], axis=1)
+    keep_out(block, -0.5, 0.0, block.far_x - r.EDGE + 0.5, block.top - 0.7)
+    return block
+
+
+def output_block(layout):
+    """IPTAT and IREF cascodes, their drains out to the pins between VSSA shields."""
+    iptat = r.unit(layout, "gen_cascode_iptat", "pfet_01v8", 5.0, 1.0)
+    iref = r.unit(layout, "gen_cascode_iref", "pfet_01v8", 10.0, 1.0)
+    items = [
+        Item("MRC2", iref, "PC", ["SR2", "IREF"]),
+        Item("MC4", iref, "PC", ["S4", "IREF"]),
+        Item("MC3", iptat, "PC", ["S3", "IPTAT"]),
+    ]
+    below = [["VSSA"], [], ["IPTAT"], [], ["VSSA"], [], ["IREF"], [], ["VSSA"], ["S3"], ["S4"], ["SR2"]]
+    row = Row(items, below=below, above=[["PC"]], full=["VSSA"])
+    return r.mos_block(layout, "gen_outputs", "pfet", [row], far=["IPTAT", "IREF", "VSSA"])
+
+
+# Right stack
+
+def nb_block(layout):
+    """NB mirror interdigitated around NB, with room for more units at the far end."""
+    part = r.unit(layout, "gen_bias_unit", **BIAS_UNIT)
+    drains = {"D": "VSSA", "TA": "TAILA", "TB": "TAILB", "NB": "NB", "PC": "PC"}
+    items = [Item(group, part, "VSSA" if group == "D" else "NB", ["VSSA", drains[group]]) for group in NB_ORDER]
+    below = [["NB"], ["PC"], ["TAILA"], ["VSSA"], ["TAILB"]]
+    row = Row(items, below=below, above=[["NB"]], room=ROOM_NB_ROW)
+    block = r.mos_block(layout, "gen_nb_mirror", "nfet", [row])
+    places = dict(block.places)
+    places["NB PC"] = places["NB"] + places["PC"]
+    check("NB mirror", places, ["TA", "TB", "NB PC", "D"])
+    right = max(x for points in block.places.values() for x, _ in points) + part.width / 2.0
+    keep_out(block, -0.5, 0.0, right + 0.5, block.top - 0.7)
+    return block
+
+
+def bias_block(layout):
+    """Core cascodes, the cascode bias and the NB source."""
+    cascode = r.unit(layout, "gen_cascode", **CASCODE)
+    bias = r.unit(layout, "gen_cascode_bias", "pfet_01v8", 1.0, 15.0)
+    nb_source = r.unit(layout, "gen_nb_source", "pfet_01v8", 4.0, 18.0)
+    items = [
+        Item("MC1", cascode, "PC", r.alternate("S1", "VE1", cascode)),
+        Item("MC2", cascode, "PC", r.alternate("S2", "VR1", cascode)),
+        Item("MPB", bias, "PC", ["VDDA", "PC"]),
+        Item("MP5", nb_source, "PG", ["VDDA", "NB"]),
+    ]
+    below = [["VSSA"], ["VE1"], ["VR1"], ["VSSA"], ["S1"], ["S2"], ["PC"], ["NB"]]
+    row = Row(items, below=below, above=[["PC"], ["PG"]], full=["VSSA", "VE1", "VR1"])
+    return r.mos_block(layout, "gen_bias", "pfet", [row])
+
+
+class Clamp:
+    """One clamp's nets and device sizes, so that clamp A can grow on its own."""
+
+    def __init__(self, side, out, inp, inn, diode, tail, pair):
+        self.side = side
+        self.out, self.inp, self.inn, self.diode, self.tail = out, inp, inn, diode, tail
+        self.pair = pair
+
+
+CLAMP_A = Clamp("a", "PG", "VE1", "VR1", "DIODE_A", "TAILA", PAIR_A)
+CLAMP_B = Clamp("b", "PG2", "VE1", "VR2", "DIODE_B", "TAILB", PAIR_B)
+
+
+def load_block(layout, clamp):
+    """Load units ML1 ML2 ML2 ML1, the two series devices of each unit apart."""
+    load = r.unit(layout, "gen_load_device", **LOAD)
+    first, second = f"_l1{clamp.side}", f"_l2{clamp.side}"
+    columns = {
+        "D": ("VDDA", "VDDA"),
+        ("ML1", 0): ("VDDA", first), ("ML2", 0): ("VDDA", second),
+        ("ML2", 1): (second, clamp.diode), ("ML1", 1): (first, clamp.out),
+    }
+    seen = {}
+    items = []
+    for group in LOAD_ORDER:
+        if group == "D":
+            items.append(Item("D", load, "VDDA", r.alternate("VDDA", "VDDA", load)))
+            continue
+        stage = seen.get(group, 0)
+        seen[group] = stage + 1
+        outer, inner = columns[(group, stage)]
+        items.append(Item(group, load, clamp.diode, r.alternate(outer, inner, load)))
+    below = [[second], [first], [clamp.diode], [clamp.out]]
+    block = r.mos_block(layout, f"gen_loads_{clamp.side}", "pfet", [Row(items, below=below, above=[[clamp.diode]])])
+    check(f"clamp {clamp.side.upper()} loads", block.places, ["ML1", "ML2", "D"])
+    keep_out(block, -0.5, 0.0, block.far_x - r.EDGE + 0.5, block.top - 0.7)
+    return block
+
+
+def pair_block(layout, clamp):
+    """Input pair 1 2 2 1 1 2 2 1 over the four series devices of each side."""
+    pair = r.unit(layout, f"gen_pair_{clamp.side}_device", **clamp.pair)
+    tag = clamp.side
+    chains = {
+        "1": [clamp.out] + [f"_a{index}{tag}" for index in range(3)] + [clamp.tail],
+        "2": [clamp.diode] + [f"_b{index}{tag}" for index in range(3)] + [clamp.tail],
+    }
+    gates = {"1": clamp.inp, "2": clamp.inn}
+    seen = {}
+    items = []
+    for group in PAIR_ORDER:
+        if group == "D":
+            items.append(Item("D", pair, "VSSA", r.alternate("VSSA", "VSSA", pair)))
+            continue
+        stage = seen.get(group, 0)
+        seen[group] = stage + 1
+        chain = chains[group]
+        items.append(Item(group, pair, gates[group], r.alternate(chain[stage], chain[stage + 1], pair)))
+    below = [[f"_b0{tag}", f"_a1{tag}", f"_b2{tag}"], [f"_a0{tag}", f"_a2{tag}"], [f"_b1{tag}"],
+             [clamp.out], [clamp.diode], [clamp.tail]]
+    above = [["VSSA"], [clamp.inp], [clamp.inn]]
+    row = Row(items, below=below, above=above, full=[clamp.inp, clamp.inn])
+    block = r.mos_block(layout, f"gen_pairs_{clamp.side}", "nfet", [row])
+    check(f"clamp {clamp.side.upper()} pair", block.places, ["1", "2", "D"])
+    keep_out(block, -0.5, 0.0, block.far_x - r.EDGE + 0.5, block.top - 0.7)
+    return block
 
 
 def r2_source_block(layout):
-    """R2 source (SR1, eight units) and its copy (SR2, two) in one row."""
-    part = unit(layout, "gen_r2_unit", **R2_SOURCE)
-    order = ["SR1", "SR1", "SR2", "SR1", "SR1", "SR1", "SR1", "SR2", "SR1", "SR1"]
-    row = [(part, "VDDA", ["VDDA", "VDDA"])]
-    row += [(part, "PG2", ["VDDA", net]) for net in order]
-    row += [(part, "VDDA", ["VDDA", "VDDA"])]
-    return mos_block(layout, "gen_r2_sources", [row], "pfet")
+    """R2 source and its copy interdigitated, the R2 cascode at the spine end."""
+    part = r.unit(layout, "gen_r2_unit", **R2_SOURCE)
+    cascode = r.unit(layout, "gen_cascode", **CASCODE)
+    items = [Item("MRC1", cascode, "PC", r.alternate("SR1", "VR2", cascode))]
+    for group in R2_SOURCE_ORDER:
+        if group == "D":
+            items.append(Item("D", part, "VDDA", ["VDDA", "VDDA"]))
+        else:
+            items.append(Item(group, part, "PG2", ["VDDA", group]))
+    row = Row(items, below=[["SR1"], ["VR2"], ["SR2"]], above=[["PC"], ["PG2"]])
+    block = r.mos_block(layout, "gen_r2_sources", "pfet", [row], local=["SR1"])
+    check("R2 sources", block.places, ["SR1", "SR2", "D"])
+    first = min(x for x, _ in block.places["D"]) - part.width / 2.0
+    keep_out(block, first - 0.5, 0.0, block.far_x - r.EDGE + 0.5, block.top - 0.7)
+    return block
 
 
-def alternate(first, second, part):
-    """S/D nets of a unit's columns, alternating from the left."""
-    return [first if index % 2 == 0 else second for index in range(len(part.sd))]
+# Resistor rows
 
-
-def clamp_rows(layout, side, pair, out, inp, inn, diode, tail):
-    """Load row and input pair row of one clamp, each common-centroid."""
-    load = unit(layout, "gen_load_device", **LOAD)
-    first, second = f"_l1{side}", f"_l2{side}"
-    loads = [
-        (load, "VDDA", alternate("VDDA", "VDDA", load)),
-        (load, diode, alternate("VDDA", first, load)),
-        (load, diode, alternate("VDDA", second, load)),
-        (load, diode, alternate(second, diode, load)),
-        (load, diode, alternate(first, out, load)),
-        (load, "VDDA", alternate("VDDA", "VDDA", load)),
-    ]
-
-    # Input side 1 at positions 0, 3, 4, 7 and side 2 at 1, 2, 5, 6, each a
-    # chain of four from the output or diode node down to the tail
-    one = [out] + [f"_a{index}{side}" for index in range(3)] + [tail]
-    two = [diode] + [f"_b{index}{side}" for index in range(3)] + [tail]
-    order = [(inp, one, 0), (inn, two, 0), (inn, two, 1), (inp, one, 1),
-             (inp, one, 2), (inn, two, 2), (inn, two, 3), (inp, one, 3)]
-    pairs = [(pair, "VSSA", alternate("VSSA", "VSSA", pair))]
-    pairs += [(pair, gate, alternate(chain[stage], chain[stage + 1], pair)) for gate, chain, stage in order]
-    pairs += [(pair, "VSSA", alternate("VSSA", "VSSA", pair))]
-    return loads, pairs
-
-
-def clamp_blocks(layout):
-    pair_a = unit(layout, "gen_pair_a_device", **PAIR_A)
-    pair_b = unit(layout, "gen_pair_b_device", **PAIR_B)
-    loads_a, pairs_a = clamp_rows(layout, "a", pair_a, "PG", "VE1", "VR1", "DIODE_A", "TAILA")
-    loads_b, pairs_b = clamp_rows(layout, "b", pair_b, "PG2", "VE1", "VR2", "DIODE_B", "TAILB")
-    return (mos_block(layout, "gen_clamp_loads", [loads_a, loads_b], "pfet"),
-            mos_block(layout, "gen_clamp_pairs", [pairs_a, pairs_b], "nfet"))
-
-
-def bias_blocks(layout):
-    """Cascodes and pfet bias in one row, nfet tails and bias in another."""
-    cascode = unit(layout, "gen_cascode", **CASCODE)
-    small = {
-        "MC3": unit(layout, "gen_cascode_iptat", "pfet_01v8", 5.0, 1.0),
-        "MC4": unit(layout, "gen_cascode_iref", "pfet_01v8", 10.0, 1.0),
-        "MPB": unit(layout, "gen_cascode_bias", "pfet_01v8", 1.0, 15.0),
-        "MP5": unit(layout, "gen_nb_source", "pfet_01v8", 4.0, 18.0),
-    }
-    pfets = [
-        (cascode, "PC", ["S1", "VE1", "S1", "VE1", "S1"]),
-        (cascode, "PC", ["S2", "VR1", "S2", "VR1", "S2"]),
-        (cascode, "PC", ["SR1", "VR2", "SR1", "VR2", "SR1"]),
-        (small["MC3"], "PC", ["S3", "IPTAT"]),
-        (small["MC4"], "PC", ["S4", "IREF"]),
-        (small["MC4"], "PC", ["SR2", "IREF"]),
-        (small["MPB"], "PC", ["VDDA", "PC"]),
-        (small["MP5"], "PG", ["VDDA", "NB"]),
-    ]
-    tail = unit(layout, "gen_tail_unit", "nfet_01v8", 2.0, 8.0)
-    tail_a = unit(layout, "gen_tail_a", "nfet_01v8", 2.0 * TAIL_A_FINGERS, 8.0, fingers=TAIL_A_FINGERS)
-    tail_b = unit(layout, "gen_tail_b", "nfet_01v8", 4.0, 8.0, fingers=2)
-    nfets = [
-        (tail_b, "NB", alternate("VSSA", "TAILB", tail_b)),
-        (tail, "NB", ["VSSA", "NB"]),
-        (tail_a, "NB", alternate("VSSA", "TAILA", tail_a)),
-        (tail, "NB", ["VSSA", "PC"]),
-    ]
-    return (mos_block(layout, "gen_bias_pfets", [pfets], "pfet"),
-            mos_block(layout, "gen_bias_nfets", [nfets], "nfet"))
-
-
-# Passive blocks
-
-def resistor_block(layout):
-    """R1 and R2 interleaved in one row, a shorted dummy at each end."""
-    count = 51
-    r1_positions = [6, 19, 31, 44]
-    r1 = iter(p.chain(4, "VR1", "VE2", "_r1"))
-    r2 = iter(p.chain(47, "VR2", "VSSA", "_r2"))
-    columns = [(None, "VSSA")]
-    columns += [next(r1) if index in r1_positions else next(r2) for index in range(count)]
-    columns += [(None, "VSSA")]
-    return resistor_rows(layout, "gen_r1_r2", columns)
-
-
-def rz_block(layout):
-    """RZ, a plain serpentine of the same segments."""
-    columns = [(None, "VSSA")] + p.chain(30, "NZ", "VR2", "_rz") + [(None, "VSSA")]
-    return resistor_rows(layout, "gen_rz", columns)
-
-
-def resistor_rows(layout, name, columns):
-    cell = layout.create_cell(name)
-    row, pins = p.res_row(layout, name + "_row", len(columns))
-    exit_x = -p.RPM_ENC - EXIT_MARGIN - 1.0
-    top_pins, bottom_pins = [], []
+def resistor_pins(row_x, row_y, pins, columns):
+    """Head pins of a row of segments, split into the bottom and top channels."""
+    bottom, top = [], []
     for (top_net, bottom_net), pin in zip(columns, pins):
-        if top_net is not None:
-            top_pins.append((pin["top"][0], pin["top"][1], top_net))
-        bottom_pins.append((pin["bottom"][0], pin["bottom"][1], bottom_net))
-    lift = channel_depth(bottom_pins, exit_x) + p.RPM_ENC
-    p.place(cell, row, 0, lift)
+        bottom.append((row_x + pin["bottom"][0], row_y + pin["bottom"][1], bottom_net))
+        top.append((row_x + pin["top"][0], row_y + pin["top"][1], top_net))
+    return bottom, top
 
-    # Shorted dummies, both heads on their bottom net
-    for (top_net, _), pin in zip(columns, pins):
-        if top_net is None:
-            x = pin["top"][0]
-            d.wire(cell, "met1", x, pin["bottom"][1] + lift, x, pin["top"][1] + lift, width=STUB_WIDTH)
 
-    top = 2 * p.HEAD + p.SEGMENT_LENGTH
-    lifted = lambda pins: [(x, y + lift, net) for x, y, net in pins]
-    exits = draw_lanes(cell, lifted(top_pins), exit_x, lift + top, 1)
-    exits += draw_lanes(cell, lifted(bottom_pins), exit_x, lift, -1)
-    return cell, exits
+def links(pins):
+    return [net for _, _, net in pins if net.startswith("_r2") or net.startswith("_rz")]
+
+
+def unique(nets):
+    return list(dict.fromkeys(nets))
+
+
+def pnp_resistor_block(layout):
+    """The pnp array beside the R1 and R2 row, R1 at four positions of common centroid."""
+    cell = layout.create_cell("gen_pnp_resistors")
+    block = r.Block(cell, "nfet")
+
+    # R1 and R2 segments in one row, a shorted dummy at each end
+    r1 = iter(p.chain(len(R1_POSITIONS), "VR1", "VE2", "_r1", start="bottom"))
+    r2 = iter(p.chain(R_SEGMENTS - len(R1_POSITIONS), "VR2", "VSSA", "_r2", start="top"))
+    columns = [("VSSA", "VSSA")]
+    groups = ["D"]
+    for index in range(R_SEGMENTS):
+        columns.append(next(r1) if index in R1_POSITIONS else next(r2))
+        groups.append("R1" if index in R1_POSITIONS else "R2")
+    columns.append(("VSSA", "VSSA"))
+    groups.append("D")
+    places = {}
+    for index, group in enumerate(groups):
+        places.setdefault(group, []).append((index * p.SEGMENT_PITCH + p.SEGMENT_WIDTH / 2.0, 0.0))
+    check("R1 and R2 row", places, ["R1", "R2", "D"])
+
+    # Pnp array, its matching asserted as it is drawn
+    array, terminals, _ = p.pnp_array(layout, PNP_ORDER, check)
+    array_span = 5 * p.PNP_SIZE
+    array_x = p.STRAP_OUTER + 0.6
+
+    # Heights: bottom rail at 0, then the bottom channel, the row, the top channel
+    bottom_tracks = 3
+    row_y = r.TAP_HALF + r.TAP_CLEAR + r.channel_depth([0] * bottom_tracks)
+    height = 2 * p.HEAD + p.SEGMENT_LENGTH
+    row_x = array_x + array_span + p.STRAP_OUTER + 3.0
+    row_cell, pins = p.res_row(layout, "gen_r1_r2_row", len(columns))
+    p.place(cell, row_cell, row_x, row_y)
+    array_y = row_y + (height - array_span) / 2.0
+    p.place(cell, array, array_x, array_y)
+    right = row_x + (len(columns) - 1) * p.SEGMENT_PITCH + p.SEGMENT_WIDTH
+    block.far_x = right + r.EDGE
+    for index, group in enumerate(groups):
+        block.place(group, row_x + index * p.SEGMENT_PITCH + p.SEGMENT_WIDTH / 2.0, row_y + height / 2.0)
+
+    # VE2 from the array's ring down to the bottom channel on a met1 jog
+    _, ve2_x, ve2_y = terminals["VE2"][0]
+    jog_x = array_x + ve2_x + 0.8
+    jog_y = array_y + ve2_y
+    d.wire(cell, "met2", array_x + ve2_x, jog_y, jog_x, jog_y, width=p.ARM)
+    d.via(cell, jog_x, jog_y, "met1", "met2")
+
+    # Channels and rails
+    bottom, top = resistor_pins(row_x, row_y, pins, columns)
+    bottom.append((jog_x, jog_y, "VE2"))
+    top_y = row_y + height + r.channel_depth([0, 0]) + r.TAP_CLEAR + r.TAP_HALF
+    span = (-0.4, right + 0.4)
+    r.lanes(block, bottom, [unique(links(bottom)), ["VR1", "_r1_2"], ["VE2"]], row_y, -1, "VSSA", 0.0,
+            span, local=["VE2"])
+    r.lanes(block, top, [["VR2"] + unique(links(top)), ["_r1_1", "_r1_3"]], row_y + height, 1, "VSSA", top_y,
+            span)
+    for y in (0.0, top_y):
+        r.rail(cell, "p", -r.RAIL_OVERHANG, right + r.RAIL_OVERHANG, y, block.far_x)
+        block.rails.append(("VSSA", y))
+        block.ties.append(y)
+
+    # Array collector straps down and up to the rails
+    for x in (0.0, array_span / 2.0, array_span):
+        d.wire(cell, "met1", array_x + x, 0.0, array_x + x, array_y, width=1.0)
+        d.wire(cell, "met1", array_x + x, array_y + array_span, array_x + x, top_y, width=1.0)
+
+    # VE1 out to the spine side
+    _, ve1_x, ve1_y = terminals["VE1"][0]
+    d.wire(cell, "met2", block.exit_x, array_y + ve1_y, array_x + ve1_x, array_y + ve1_y, width=r.LANE_WIDTH)
+    block.exits.append(("VE1", array_y + ve1_y))
+    block.lane_at["VE2"] = (jog_x, jog_y, "met2")
+
+    keep_out(block, array_x - 0.6, array_y - 0.6, array_x + array_span + 0.6, array_y + array_span + 0.6)
+    keep_out(block, row_x - 0.3, row_y - 0.3, right + 0.3, row_y + height + 0.3)
+    block.bottom = -r.TAP_HALF - 0.5
+    block.top = top_y + r.TAP_HALF + 0.5
+    return block
 
 
 def mim_block(layout):
-    """Hold capacitor above the Miller capacitor, both leaving at the left on met3.
+    """RZ beside the Miller capacitor, the hold capacitor beyond it.
 
-    The terminals lie in one band near the Miller capacitor's top, so that
-    their wires can cross a quiet stretch of a neighbouring block.
+    NZ runs from RZ's last segment to the Miller capacitor's bottom plate, and
+    PG2 passes above RZ's heads to the spine, so no wire crosses a resistor body.
     """
-    cell = layout.create_cell("gen_mims")
-    width, height = MIM_MILLER
-    hold_y = height + 4.0
-    miller, miller_pins = p.mim(layout, "gen_mim_miller", width, height, height - 6.0, height - 3.0)
-    hold, hold_pins = p.mim(layout, "gen_mim_hold", *MIM_HOLD, 3.0, 6.0)
-    p.place(cell, miller, 0, 0)
-    p.place(cell, hold, 0, hold_y)
-    exits = []
-    for pins, dy, nets in ((miller_pins, 0.0, {"top": "PG2", "bottom": "NZ"}),
-                           (hold_pins, hold_y, {"top": "VDDA", "bottom": "PG2"})):
-        for terminal, points in pins.items():
-            for layer, x, y in points:
-                exits.append((nets[terminal], layer, x, y + dy))
-    return cell, exits
+    cell = layout.create_cell("gen_rz_mims")
+    block = r.Block(cell, "nfet")
+    columns = [("VSSA", "VSSA")] + p.chain(RZ_SEGMENTS, "VR2", "NZ", "_rz", start="top") + [("VSSA", "VSSA")]
+    row_y = r.TAP_HALF + r.TAP_CLEAR + r.channel_depth([0])
+    height = 2 * p.HEAD + p.SEGMENT_LENGTH
+    row_cell, pins = p.res_row(layout, "gen_rz_row", len(columns))
+    p.place(cell, row_cell, 0.0, row_y)
+    right = (len(columns) - 1) * p.SEGMENT_PITCH + p.SEGMENT_WIDTH
+
+    # Capacitors beside RZ, their exits meeting the lanes above RZ
+    miller_x = right + 6.0
+    meet_x = miller_x + p.MIM_EXIT
+    block.far_x = meet_x
+    lane_nz = row_y + height + r.LANE_FIRST
+    lane_pg2 = lane_nz + 2 * r.LANE_PITCH
+    width, length = MIM_MILLER
+    miller_y = 0.0
+    miller, miller_pins = p.mim(layout, "gen_mim_miller", width, length,
+                                bottom=[("left", lane_nz - miller_y)],
+                                top=[("left", length), ("right", length / 2.0)])
+    p.place(cell, miller, miller_x, miller_y)
+    hold_w, hold_l = MIM_HOLD
+    hold_x = miller_x + width - 2 * p.MIM_EXIT
+    (_, _, miller_left_y), (_, _, miller_right_y) = miller_pins["top"]
+    hold, hold_pins = p.mim(layout, "gen_mim_hold", hold_w, hold_l,
+                            bottom=[("left", miller_right_y)], top=[("right", hold_l / 2.0)])
+    p.place(cell, hold, hold_x, miller_y)
+
+    # RZ lanes and rails
+    bottom, top = resistor_pins(0.0, row_y, pins, columns)
+    top_y = row_y + height + r.channel_depth([0, 0, 0]) + r.TAP_CLEAR + r.TAP_HALF
+    span = (-0.4, right + 0.4)
+    r.lanes(block, bottom, [unique(links(bottom))], row_y, -1, "VSSA", 0.0, span)
+    r.lanes(block, top, [["VR2", "NZ"] + unique(links(top)), ["VSSA"], ["PG2"]], row_y + height, 1, "VSSA",
+            top_y, span, far=["NZ"], through=["PG2"])
+    block.far = []
+    for y in (0.0, top_y):
+        r.rail(cell, "p", -r.RAIL_OVERHANG, right + r.RAIL_OVERHANG, y, right + r.RAIL_OVERHANG)
+        block.ties.append(y)
+
+    # Miller plates to the lanes: NZ straight across, PG2 down from the top row
+    d.via(cell, meet_x, lane_nz, "met2", "met3")
+    d.wire(cell, "met3", meet_x, miller_y + miller_left_y, meet_x, lane_pg2, width=p.MIM_WIRE)
+    d.via(cell, meet_x, lane_pg2, "met2", "met3")
+
+    # Hold capacitor's top plate down to met1, to the VDDA ring
+    _, end_x, end_y = hold_pins["top"][0]
+    vdda_x = hold_x + end_x
+    d.via(cell, vdda_x, miller_y + end_y, "met1", "met3")
+    block.far_x = vdda_x
+    block.rails.append(("VDDA", miller_y + end_y))
+    block.bottom = min(-r.TAP_HALF - 0.5, miller_y - p.MIM_M3_ENC)
+    block.top = max(top_y + r.TAP_HALF + 0.5, miller_y + length + p.MIM_M3_ENC)
+    return block
 
 
 # Floorplan
 
-def pnp_block(layout):
-    cell, terminals = p.pnp_array(layout)
-    return cell, [(net, layer, x, y) for net, points in terminals.items() for layer, x, y in points]
+class Placed:
+    def __init__(self, block, dx, dy, mirrored):
+        self.block, self.dx, self.dy, self.mirrored = block, dx, dy, mirrored
+
+    def x(self, x):
+        return self.dx - x if self.mirrored else self.dx + x
+
+    def y(self, y):
+        return self.dy + y
 
 
 def draw(layout):
     top = layout.create_cell(NAME)
 
-    # Blocks, each with its exits at its left edge, stacked from the bottom up
-    bias_pfets, bias_nfets = bias_blocks(layout)
-    loads, pairs = clamp_blocks(layout)
-    resistors = resistor_block(layout)
-    left = [source_block(layout), rz_block(layout)]
-    right = [bias_nfets, bias_pfets, pnp_block(layout), resistors, pairs, loads, r2_source_block(layout)]
-    mims = mim_block(layout)
+    # Blocks, each side from the bottom up
+    left = [source_block(layout), output_block(layout)]
+    lower = [nb_block(layout), bias_block(layout)]
+    middle = [load_block(layout, CLAMP_A), pair_block(layout, CLAMP_A), pnp_resistor_block(layout),
+              pair_block(layout, CLAMP_B), load_block(layout, CLAMP_B)]
+    upper = [r2_source_block(layout), mim_block(layout)]
 
-    # Trunks of the spine, the left side's first
-    left_nets = sorted({net for _, exits in left for net, *_ in exits})
-    right_nets = sorted({net for _, exits in right + [mims] for net, *_ in exits})
-    trunk_x = {}
-    for index, net in enumerate(left_nets):
-        trunk_x[("left", net)] = index * TRUNK_PITCH
-    right_start = len(left_nets) * TRUNK_PITCH + 2.0
-    for index, net in enumerate(right_nets):
-        trunk_x[("right", net)] = right_start + index * TRUNK_PITCH
-    spine_left = -1.0 - EXIT_MARGIN
-    spine_right = right_start + (len(right_nets) - 1) * TRUNK_PITCH + 1.0 + EXIT_MARGIN
+    # Spine slots
+    slot_x = {}
+    vssa_slots = []
+    for index, nets in enumerate(SPINE):
+        for net in nets:
+            if net == "VSSA":
+                vssa_slots.append(index * TRUNK_PITCH)
+            elif net in slot_x:
+                raise RuntimeError(f"{net} has two spine slots")
+            else:
+                slot_x[net] = index * TRUNK_PITCH
+    spine_left = -SPINE_CLEAR
+    spine_right = (len(SPINE) - 1) * TRUNK_PITCH + SPINE_CLEAR
 
-    # Stack each side, the left side mirrored so that its exits face the spine
+    # Stack both sides from the bottom. A lane from the right that runs to a
+    # slot of the source column's nets must not meet the column's own lanes,
+    # so check_crossings below stops the build if a change of height makes two
+    # of them touch.
     placed = []
-    for side, blocks in (("left", left), ("right", right)):
-        y = 0.0
-        for cell, exits in blocks:
-            box = cell.dbbox()
+
+    def stack(blocks, y, side):
+        for block in blocks:
             if side == "right":
-                placed.append((side, cell, exits, spine_right - box.left, y - box.bottom, False))
+                spot = Placed(block, spine_right - block.exit_x, y - block.bottom, False)
             else:
-                placed.append((side, cell, exits, spine_left + box.left, y - box.bottom, True))
-            y += box.height() + BLOCK_GAP
+                spot = Placed(block, spine_left + block.exit_x, y - block.bottom, True)
+            placed.append(spot)
+            y = spot.y(block.top) + BLOCK_GAP
+        return y
 
-    # The capacitors sit beside the narrow blocks at the bottom of the right
-    # side, level with the top of the resistor row, so that their terminal
-    # band crosses the row's quiet middle on met3
-    resistor_y = next(dy for _, cell, _, _, dy, _ in placed if cell is resistors[0])
-    resistor_box = resistors[0].dbbox()
-    mims_box = mims[0].dbbox()
-    mims_y = resistor_y + resistor_box.top - mims_box.top
-    band = [y + mims_y for _, _, _, y in mims[1]]
-    quiet = (resistor_y + resistor_box.bottom + 6.0, resistor_y + resistor_box.top - 6.0)
-    if min(band) < quiet[0] or max(band) > quiet[1]:
-        raise RuntimeError("the capacitors' terminals miss the resistor row's quiet band")
-    beside = max(cell.dbbox().width() for side, cell, _, _, dy, _ in placed
-                 if side == "right" and dy + cell.dbbox().top > mims_y + mims_box.bottom - BLOCK_GAP
-                 and dy + cell.dbbox().bottom < mims_y + mims_box.top + BLOCK_GAP)
-    placed.append(("right", mims[0], mims[1], spine_right + beside + BLOCK_GAP - mims_box.left,
-                   mims_y, False))
+    y = stack(lower, 0.0, "right")
+    stack(left, 0.0, "left")
+    y = stack(middle, y + ROOM_BAND + BLOCK_GAP, "right")
+    y = stack(upper, y, "right")
+    for spot in placed:
+        trans = db.Trans(db.Trans.M90 if spot.mirrored else db.Trans.R0, d.nm(spot.dx), d.nm(spot.dy))
+        top.insert(db.CellInstArray(spot.block.cell.cell_index(), trans))
 
-    # Exits out to their trunks
+    # Lanes out to the spine
     reach = {}
-    for side, cell, exits, dx, dy, mirrored in placed:
-        if mirrored:
-            trans = db.Trans(db.Trans.M90, d.nm(dx), d.nm(dy))
-        else:
-            trans = db.Trans(db.Point(d.nm(dx), d.nm(dy)))
-        top.insert(db.CellInstArray(cell.cell_index(), trans))
-        for net, layer, x, y in exits:
-            x, y = (dx - x if mirrored else dx + x), y + dy
-            xt = trunk_x[(side, net)]
-            if layer == "met3":
-                d.wire(top, "met3", x, y, xt, y, width=p.MIM_WIRE)
-                d.via(top, xt, y, "met1", "met3")
+    crossings = []
+
+    def lane(net, x, y, slot, vias):
+        d.wire(top, "met2", x, y, slot, y, width=r.LANE_WIDTH)
+        crossings.append((y, min(x, slot), max(x, slot), net))
+        for via_x in vias:
+            d.via(top, via_x, y, "met1", "met2")
+            reach.setdefault((via_x, net), []).append(y)
+
+    for spot in placed:
+        block = spot.block
+        start = spot.x(block.exit_x)
+        for net, y in block.exits:
+            if net == "VSSA":
+                lane(net, start, spot.y(y), min(vssa_slots), vssa_slots)
+            elif net not in slot_x:
+                raise RuntimeError(f"{net} leaves {block.cell.name} but has no spine slot")
             else:
-                if layer == "met1":
-                    d.via(top, x, y, "met1", "met2")
-                d.wire(top, "met2", x, y, xt, y, width=LANE_WIDTH)
-                d.via(top, xt, y, "met1", "met2")
-            low, high = reach.get((side, net), (y, y))
-            reach[(side, net)] = (min(low, y), max(high, y))
+                lane(net, start, spot.y(y), slot_x[net], [slot_x[net]])
+        for y in block.ties:
+            rail_x = spot.x(-r.RAIL_OVERHANG + 0.25)
+            d.via(top, rail_x, spot.y(y), "met1", "met2")
+            lane("VSSA", rail_x, spot.y(y), min(vssa_slots), vssa_slots)
+    check_crossings(crossings)
 
-    # Nets on both sides cross under the blocks
-    crossing = sorted(set(left_nets) & set(right_nets))
-    for index, net in enumerate(crossing):
-        yy = -2.0 - index * LANE_PITCH
-        x0, x1 = trunk_x[("left", net)], trunk_x[("right", net)]
-        d.wire(top, "met2", x0, yy, x1, yy, width=LANE_WIDTH)
-        for side, x in (("left", x0), ("right", x1)):
-            d.via(top, x, yy, "met1", "met2")
-            low, high = reach[(side, net)]
-            reach[(side, net)] = (min(low, yy), high)
+    # Rings around everything drawn so far
+    box = top.dbbox()
+    rings = frame.Rings(top, box.left, box.bottom, box.right, box.top)
 
-    # Trunks, with the ports labelled at their foot
-    foot = -2.0 - len(crossing) * LANE_PITCH - 1.0
-    labelled = set()
-    for (side, net), (low, high) in sorted(reach.items()):
-        x = trunk_x[(side, net)]
-        if net in PORTS and net not in labelled:
-            low = foot
-            d.label(top, "met1", net, x - TRUNK_WIDTH / 2.0, foot, x + TRUNK_WIDTH / 2.0, foot + 1.0)
-            labelled.add(net)
+    # Rails out to the rings
+    for spot in placed:
+        block = spot.block
+        side = "left" if spot.mirrored else "right"
+        for net, y in block.rails:
+            rings.strap(net, side, spot.y(y), spot.x(block.far_x), r.RAIL_WIDTH)
+        for net, y in block.far:
+            port = net if net in PORTS else None
+            rings.cross(net, side, spot.y(y), spot.x(block.far_x), r.LANE_WIDTH, port=port, pin_width=PIN_WIDTH)
+
+    # Trunks, the two bottom ports carried down across the rings
+    pin_start = rings.inner("VDDA", "bottom") + 0.6
+    for net in ("PG", "NB"):
+        slot = slot_x[net]
+        reach[(slot, net)].append(pin_start)
+        d.via(top, slot, pin_start, "met1", "met2")
+        rings.cross(net, "bottom", slot, pin_start, TRUNK_WIDTH, port=net, pin_width=PIN_WIDTH)
+    spans = {}
+    for (x, net), ys in reach.items():
+        low, high = min(ys), max(ys)
+        for other, (other_low, other_high) in spans.get(x, {}).items():
+            if other != net and low < other_high + 1.0 and other_low < high + 1.0:
+                raise RuntimeError(f"trunks of {net} and {other} overlap in one slot")
+        spans.setdefault(x, {})[net] = (low, high)
         d.wire(top, "met1", x, low, x, high, width=TRUNK_WIDTH)
-        if net in PROBED and net not in labelled:
-            text = db.Text(PROBED[net], db.Trans(db.Point(d.nm(x), d.nm(high))))
-            top.shapes(layout.layer(68, 5)).insert(text)
-            labelled.add(net)
-    missing = set(PORTS) - labelled
-    if missing:
-        raise RuntimeError(f"ports without a trunk: {sorted(missing)}")
+        if net in PROBED:
+            text(top, "met1", PROBED[net], x, high)
 
-    d.boundary(top, 1.0)
+    # Labels of inner nets that stay inside a block
+    for spot in placed:
+        for net, (x, y, layer) in spot.block.lane_at.items():
+            if net in PROBED and net not in slot_x:
+                text(top, layer, PROBED[net], spot.x(x), spot.y(y))
+
+    # Supply ports under the source column, on the edge that faces the start-up
+    column = [spot for spot in placed if spot.mirrored]
+    supply_x = min(spot.x(spot.block.far_x) for spot in column) + 10.0
+    for net, x in (("VSSA", supply_x), ("VDDA", supply_x + 8.0)):
+        rings.cross(net, "bottom", x, rings.centre(net, "bottom"), SUPPLY_PIN, port=net)
+
+    # Fill keep-out over the matched devices
+    boxes = []
+    for spot in placed:
+        for x0, y0, x1, y1 in spot.block.keepouts:
+            boxes.append((spot.x(x0), spot.y(y0), spot.x(x1), spot.y(y1)))
+    r.fill_block(top, [(min(x0, x1), y0, max(x0, x1), y1) for x0, y0, x1, y1 in boxes])
+
+    rings.draw()
     return top
+
+
+def text(cell, layer, name, x, y):
+    number, _ = d.LAYERS[layer]
+    cell.shapes(cell.layout().layer(number, d.TEXT_DATATYPE)).insert(db.Text(name, db.Trans(db.Point(d.nm(x), d.nm(y)))))
+
+
+def check_crossings(crossings):
+    """Raise where two lanes of different nets in the spine would touch on met2."""
+    crossings.sort()
+    for index, (y, low, high, net) in enumerate(crossings):
+        for other_y, other_low, other_high, other in crossings[index + 1:]:
+            if other_y - y >= r.LANE_WIDTH + 0.14:
+                break
+            if other != net and other_low < high + 0.5 and low < other_high + 0.5:
+                raise RuntimeError(f"spine lanes of {net} and {other} meet at y = {y:.2f}")

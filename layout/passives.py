@@ -11,11 +11,20 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 PNP_LIBRARY = "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_SIZE = 6.7
 PNP_CENTRE = 3.35
-PNP_EMITTER_HALF = 1.525
 
 # Collector ring (p tap, li1) and base ring (n tap, li1) of the kit cell
 COLLECTOR_RING = (0.13, 0.625)
-BASE_RING_OUTER = 0.945
+BASE_TIE = 1.045
+DUMMY_TIE = 1.7
+
+# Array straps, emitter stack and arms
+STRAP_INNER = 0.55
+STRAP_OUTER = 0.6
+MCON_OFFSET = 0.375
+EMITTER_VIAS = 5
+EMITTER_VIA_PITCH = 0.6
+EMITTER_PAD = 1.525
+ARM = 0.8
 
 # res_high_po segment, w=1 and l=41 of the schematic. The head matches the
 # kit's own Magic generator: one 0.19 x 2.00 licon slot ending at the body.
@@ -75,77 +84,116 @@ def pnp_cell(layout):
     return cell
 
 
-def pnp_array(layout):
-    """Q1 in the centre of a 3 x 3 array of kit pnp cells, eight Q2 units around it.
+def pnp_array(layout, order, check):
+    """A 5 x 5 array of kit pnp cells, Q1 in the centre, eight Q2 units around it
+    and a ring of dummies, order given as rows of labels from the top.
 
-    Base and collector of every unit are joined on li1 and go to VSSA. Every
-    terminal leaves at the left edge: VE1 and VSSA on met1, VE2 on met2.
-    Returns the cell and its terminals.
+    Every unit carries the same emitter stack (vias on the kit's met1 pad and a
+    met2 pad) and every active unit the same met2 arm to the channel beside it.
+    The Q2 arms end on a met2 ring in the channels around the centre, and Q1's
+    arm ends in the channel above it, where its exit climbs to met3 and crosses
+    the ring. A dummy's emitter and base are tied to its collector on li1. The
+    collector rings are strapped on met1 along every channel, the outer four
+    sides included. Returns the cell and its terminals.
     """
+    size = len(order)
+    labels = {}
+    for row, line in enumerate(order):
+        for column, label in enumerate(line.split()):
+            labels[(column, size - 1 - row)] = label
+    if size != 5 or len(labels) != 25:
+        raise ValueError("the pnp array must be 5 x 5")
+
+    # Assert the matching before anything is drawn
+    places = {}
+    for (column, row), label in labels.items():
+        places.setdefault(label, []).append(((column + 0.5) * PNP_SIZE, (row + 0.5) * PNP_SIZE))
+    for axis in (0, 1):
+        check("pnp array", places, ["Q1", "Q2", "D"], axis)
+    if labels[(2, 2)] != "Q1" or any(labels[(c, r)] != "Q2" for c in (1, 2, 3) for r in (1, 2, 3)
+                                     if (c, r) != (2, 2)):
+        raise ValueError("the emitter routing expects Q1 at the centre and the Q2 units around it")
+
     cell = layout.create_cell("nevtik_pnp_array")
     unit = pnp_cell(layout)
-    size = 3 * PNP_SIZE
-    edge = -1.5
+    pitch = PNP_SIZE
+    span = size * pitch
     terminals = Terminals()
 
     # Units
-    for row in range(3):
-        for column in range(3):
-            place(cell, unit, column * PNP_SIZE, row * PNP_SIZE)
+    for (column, row) in labels:
+        place(cell, unit, column * pitch, row * pitch)
 
     # Collector rings joined across the unit edges, on tap and li1
     inner, outer = COLLECTOR_RING
-    for line in (1, 2):
-        middle = line * PNP_SIZE
+    for line in range(1, size):
+        middle = line * pitch
         for layer in ("tap", "li1"):
-            d.box(cell, layer, middle - 0.2, inner, middle + 0.2, size - inner)
-            d.box(cell, layer, inner, middle - 0.2, size - inner, middle + 0.2)
+            d.box(cell, layer, middle - 0.2, inner, middle + 0.2, span - inner)
+            d.box(cell, layer, inner, middle - 0.2, span - inner, middle + 0.2)
 
-    # Base to collector on li1, at the middle of each side of each unit
-    low, high = outer - 0.075, BASE_RING_OUTER + 0.1
-    for row in range(3):
-        for column in range(3):
-            x0, y0 = column * PNP_SIZE, row * PNP_SIZE
-            for a, b in ((low, high), (PNP_SIZE - high, PNP_SIZE - low)):
-                d.box(cell, "li1", x0 + a, y0 + PNP_CENTRE - 0.25, x0 + b, y0 + PNP_CENTRE + 0.25)
-                d.box(cell, "li1", x0 + PNP_CENTRE - 0.25, y0 + a, x0 + PNP_CENTRE + 0.25, y0 + b)
+    # Collector straps on met1 along every channel
+    for line in range(size + 1):
+        middle = line * pitch
+        half = STRAP_OUTER if line in (0, size) else STRAP_INNER
+        d.box(cell, "met1", middle - half, -STRAP_OUTER, middle + half, span + STRAP_OUTER)
+        d.box(cell, "met1", -STRAP_OUTER, middle - half, span + STRAP_OUTER, middle + half)
+        sides = [offset for offset in (-MCON_OFFSET, MCON_OFFSET) if 0 < middle + offset < span]
+        for offset in sides:
+            for step in range(size):
+                along = step * pitch + 0.9
+                while along <= (step + 1) * pitch - 0.9 + 1e-6:
+                    for x, y in ((middle + offset, along), (along, middle + offset)):
+                        d.box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+                    along += 0.5
 
-    # VSSA rail on the outer collector ring, bottom and right
-    rail = (inner + outer) / 2.0
-    d.wire(cell, "met1", edge, rail, size - rail, rail, width=0.45)
-    d.wire(cell, "met1", size - rail, rail, size - rail, size - rail, width=0.45)
-    steps = int((size - 2 * outer) / 0.5)
-    for step in range(steps + 1):
-        along = outer + step * 0.5
-        for x, y in ((size - rail, along), (along, rail)):
-            d.box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    terminals.add("VSSA", "met1", edge, rail)
+    # Base to collector on li1 at the middle of each side, and the emitter too on a dummy
+    for (column, row), label in labels.items():
+        x0, y0 = column * pitch, row * pitch
+        reach = DUMMY_TIE if label == "D" else BASE_TIE
+        low = outer - 0.075
+        for a, b in ((low, reach), (pitch - reach, pitch - low)):
+            d.box(cell, "li1", x0 + a, y0 + PNP_CENTRE - 0.25, x0 + b, y0 + PNP_CENTRE + 0.25)
+            d.box(cell, "li1", x0 + PNP_CENTRE - 0.25, y0 + a, x0 + PNP_CENTRE + 0.25, y0 + b)
 
-    # Q2 emitters up to the VE2 ring on met2
-    centres = [column * PNP_SIZE + PNP_CENTRE for column in range(3)]
-    for row in range(3):
-        for column in range(3):
-            if row == 1 and column == 1:
-                continue
-            x, y = centres[column], centres[row]
-            for dx in (-0.4, 0.4):
-                for dy in (-0.4, 0.4):
-                    d.via(cell, x + dx, y + dy, "met1", "met2")
-            d.box(cell, "met2", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-    low, high = centres[0], centres[2]
+    # Same emitter stack on every unit
+    for (column, row) in labels:
+        x, y = column * pitch + PNP_CENTRE, row * pitch + PNP_CENTRE
+        for i in range(EMITTER_VIAS):
+            for j in range(EMITTER_VIAS):
+                offset = (EMITTER_VIAS - 1) / 2.0
+                vx, vy = x + (i - offset) * EMITTER_VIA_PITCH, y + (j - offset) * EMITTER_VIA_PITCH
+                d.box(cell, "via", vx - 0.075, vy - 0.075, vx + 0.075, vy + 0.075)
+        d.box(cell, "met2", x - EMITTER_PAD, y - EMITTER_PAD, x + EMITTER_PAD, y + EMITTER_PAD)
+
+    # Q2 arms out to the VE2 ring in the channels around the centre
+    low, high = pitch, (size - 1) * pitch
+    for (column, row), label in labels.items():
+        if label != "Q2":
+            continue
+        x, y = column * pitch + PNP_CENTRE, row * pitch + PNP_CENTRE
+        if column != 2:
+            d.wire(cell, "met2", x, y, low if column < 2 else high, y, width=ARM)
+        else:
+            d.wire(cell, "met2", x, y, x, low if row < 2 else high, width=ARM)
     for along in (low, high):
-        d.wire(cell, "met2", low, along, high, along, width=0.6)
-        d.wire(cell, "met2", along, low, along, high, width=0.6)
-    d.wire(cell, "met2", edge, centres[1], low, centres[1], width=0.6)
-    terminals.add("VE2", "met2", edge, centres[1])
+        d.wire(cell, "met2", low, along, high, along, width=ARM)
+        d.wire(cell, "met2", along, low, along, high, width=ARM)
+    exit_x = span + STRAP_OUTER + 0.6
+    d.wire(cell, "met2", high, low, exit_x, low, width=ARM)
+    terminals.add("VE2", "met2", exit_x, low)
 
-    # Q1 emitter out on met1, through the channel between the middle and top rows
-    x, y = centres[1], centres[1]
-    channel = 2 * PNP_SIZE
-    d.wire(cell, "met1", x, y + PNP_EMITTER_HALF - 0.3, x, channel, width=0.6)
-    d.wire(cell, "met1", edge, channel, x, channel, width=0.6)
-    terminals.add("VE1", "met1", edge, channel)
-    return cell, terminals
+    # Q1 arm to the channel above it, then out on met3 across the ring
+    centre = 2 * pitch + PNP_CENTRE
+    channel = 3 * pitch
+    d.wire(cell, "met2", centre, centre, centre, channel, width=ARM)
+    d.via(cell, centre, channel, "met2", "met3")
+    out_x = -STRAP_OUTER - 0.6
+    d.wire(cell, "met3", out_x, channel, centre, channel, width=ARM)
+    d.via(cell, out_x, channel, "met2", "met3")
+    terminals.add("VE1", "met2", out_x, channel)
+    terminals.add("VSSA", "met1", -STRAP_OUTER, -STRAP_OUTER)
+    return cell, terminals, places
 
 
 # res_high_po rows
@@ -216,13 +264,14 @@ def chain(count, first, last, prefix, start="top"):
 
 # MIM capacitor
 
-def mim(layout, name, w, l, bottom_y, top_y):
+def mim(layout, name, w, l, bottom=(), top=()):
     """cap_mim_m3_1 with capm w x l at the origin, top plate on met4.
 
-    Both plates leave to the left on met3: the bottom plate on a wire of its
-    own met3 at bottom_y, the top plate through via3 onto a met3 island, kept
-    clear of the plate, and a wire on the contact row nearest to top_y. Returns
-    the cell and the met3 ends as "top" and "bottom".
+    bottom and top list the exits of each plate as (side, y), side "left" or
+    "right". A bottom plate leaves on its own met3. A top plate leaves on met4
+    to a met3 island kept clear of the bottom plate, at the contact row nearest
+    to y. Every exit ends MIM_EXIT beyond the plate's edge. Returns the cell and
+    the met3 ends as "top" and "bottom".
     """
     cell = layout.create_cell(name)
     terminals = Terminals()
@@ -243,17 +292,23 @@ def mim(layout, name, w, l, bottom_y, top_y):
             x = start_x + i * MIM_VIA3_PITCH
             d.box(cell, "via3", x, y - 0.1, x + 0.2, y + 0.1)
     d.box(cell, "met4", MIM_M4_INSET, rows[0] - 0.25, MIM_M4_INSET + 0.5, rows[-1] + 0.25)
-    top_y = min(rows, key=lambda row: abs(row - top_y))
 
     # Bottom plate out on its own met3
-    d.wire(cell, "met3", MIM_EXIT, bottom_y, 0.0, bottom_y, width=MIM_WIRE)
-    terminals.add("bottom", "met3", MIM_EXIT, bottom_y)
+    for side, y in bottom:
+        edge, end = (0.0, MIM_EXIT) if side == "left" else (w, w - MIM_EXIT)
+        d.wire(cell, "met3", end, y, edge, y, width=MIM_WIRE)
+        terminals.add("bottom", "met3", end, y)
 
     # Top plate out on met4 to a met3 island, clear of the bottom plate
-    island = -MIM_M3_ENC - MIM_PLATE_GAP - 0.5
-    d.box(cell, "met4", island - 0.5, top_y - 0.5, MIM_M4_INSET + 1.0, top_y + 0.5)
-    d.box(cell, "met3", island - 0.5, top_y - 0.5, island + 0.5, top_y + 0.5)
-    d.via(cell, island, top_y, "met3", "met4")
-    d.wire(cell, "met3", MIM_EXIT, top_y, island, top_y, width=MIM_WIRE)
-    terminals.add("top", "met3", MIM_EXIT, top_y)
+    for side, y in top:
+        row = min(rows, key=lambda row: abs(row - y))
+        if side == "left":
+            island, end, inner = -MIM_M3_ENC - MIM_PLATE_GAP - 0.5, MIM_EXIT, MIM_M4_INSET + 1.0
+        else:
+            island, end, inner = w + MIM_M3_ENC + MIM_PLATE_GAP + 0.5, w - MIM_EXIT, strip_right - 1.0
+        d.box(cell, "met4", min(island, inner) - 0.5, row - 0.5, max(island, inner) + 0.5, row + 0.5)
+        d.box(cell, "met3", island - 0.5, row - 0.5, island + 0.5, row + 0.5)
+        d.via(cell, island, row, "met3", "met4")
+        d.wire(cell, "met3", end, row, island, row, width=MIM_WIRE)
+        terminals.add("top", "met3", end, row)
     return cell, terminals

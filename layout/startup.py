@@ -1,6 +1,7 @@
 # Nevtik start-up cell
 
 import devices as d
+import frame
 
 NAME = "nevtik_startup"
 
@@ -13,7 +14,12 @@ ROWS = 5
 # sense and injector
 SENSE_W, SENSE_L = 2.0, 2.0
 INJECT_W, INJECT_L = 1.0, 8.0
-NMOS_BOTTOM = -4.0
+SENSE_X, INJECT_X = 14.0, 1.0
+
+# pins on the top edge, which faces the generator
+PIN_WIDTH = 1.0
+SUPPLY_PIN = 3.0
+VSSA_PIN_X, VDDA_PIN_X = 6.5, 11.0
 
 
 def draw(layout):
@@ -24,7 +30,8 @@ def draw(layout):
             for row in range(ROWS)]
     row_right = rows[0].diff[2]
     row_top = rows[-1].diff[3]
-    d.box(cell, "nwell", -1.45, -0.6, row_right + 1.45, row_top + 1.8)
+    well_top = row_top + 1.0
+    d.box(cell, "nwell", -1.45, -0.6, row_right + 1.45, well_top)
 
     # Row links on met2, alternating sides
     for row in range(ROWS - 1):
@@ -39,50 +46,67 @@ def draw(layout):
     # N-well ties on both ends, within reach of every pull-up
     left_tap = d.tap(cell, "n", -1.2, 0.0, -0.79, row_top, well=False)
     right_tap = d.tap(cell, "n", row_right + 0.79, 0.0, row_right + 1.2, row_top, well=False)
-
-    # VDDA rail above the rows
-    rail_y = row_top + 1.2
-    vdda = d.wire(cell, "met1", left_tap[0] + 0.13, rail_y, right_tap[2] - 0.13, rail_y, 0.5)
-    for tap_box in (left_tap, right_tap):
-        x = (tap_box[0] + tap_box[2]) / 2
-        d.wire(cell, "met1", x, tap_box[1] + 0.13, x, rail_y)
     first = rows[0]
     d.wire(cell, "met1", left_tap[0] + 0.13, _column_y(first), first.column_x(0), _column_y(first))
 
-    # Sense and injector below the well, gates on top
-    sense = d.mos(cell, "nfet_01v8", SENSE_W, SENSE_L, 2.0, NMOS_BOTTOM, gate="top")
-    inject = d.mos(cell, "nfet_01v8", INJECT_W, INJECT_L, 7.0, NMOS_BOTTOM, gate="top")
-
-    # VSSA rail on a substrate tap below the nfets
-    tap_y = NMOS_BOTTOM - 2.5
+    # VSSA tap above the well
+    tap_y = well_top + 0.8
     vssa = d.tap(cell, "p", -1.2, tap_y, row_right + 1.2, tap_y + 0.41)
-    for device in (sense, inject):
-        x = device.column_x(0)
-        d.wire(cell, "met1", x, vssa[1] + 0.13, x, device.sd[0][3] - 0.13)
+    rail_y = (vssa[1] + vssa[3]) / 2
 
-    # Pull-up gates to VSSA through one spine between the nfets
+    # Sense and injector above the tap, gates on top
+    nmos_y = tap_y + 1.0
+    sense = d.mos(cell, "nfet_01v8", SENSE_W, SENSE_L, SENSE_X, nmos_y, gate="top")
+    inject = d.mos(cell, "nfet_01v8", INJECT_W, INJECT_L, INJECT_X, nmos_y, gate="top")
+
+    # Sources down to the tap: the sense's left column and the injector's right one
+    for device, source in ((sense, 0), (inject, 1)):
+        x = device.column_x(source)
+        d.wire(cell, "met1", x, rail_y, x, device.sd[source][1] + 0.13)
+
+    # Pull-up gates to VSSA through one spine
     spine_x = 5.8
-    gate_low = (vssa[1] + vssa[3]) / 2
-    gate_high = (rows[-1].gate["top"][1] + rows[-1].gate["top"][3]) / 2
-    d.wire(cell, "met1", spine_x, gate_low, spine_x, gate_high)
+    gate_low = (rows[0].gate["top"][1] + rows[0].gate["top"][3]) / 2
+    d.wire(cell, "met1", spine_x, gate_low, spine_x, rail_y)
 
-    # KICK from the last row down the right side to the injector gate and the sense drain
+    # KICK on met2 from the last row, along the tap, to the sense drain and the injector gate
     last = rows[-1]
-    kick_x = row_right + 2.0
-    kick_top = _column_y(last)
-    kick_y = (inject.gate["top"][1] + inject.gate["top"][3]) / 2
-    d.via(cell, last.column_x(1), kick_top, "met1", "met2")
-    d.wire(cell, "met2", last.column_x(1), kick_top, kick_x, kick_top)
-    d.wire(cell, "met2", kick_x, kick_top, kick_x, kick_y)
-    d.wire(cell, "met2", sense.column_x(1), kick_y, kick_x, kick_y)
-    d.via(cell, inject.gate["top"][2] - 0.3, kick_y, "met1", "met2")
-    d.via(cell, sense.column_x(1), kick_y, "met1", "met2")
+    kick_x = last.column_x(1)
+    drain_x = sense.column_x(1)
+    gate_x = inject.gate["top"][2] - 0.3
+    gate_y = (inject.gate["top"][1] + inject.gate["top"][3]) / 2
+    d.via(cell, kick_x, _column_y(last), "met1", "met2")
+    d.wire(cell, "met2", kick_x, _column_y(last), kick_x, rail_y)
+    d.wire(cell, "met2", gate_x, rail_y, kick_x, rail_y)
+    d.wire(cell, "met2", drain_x, rail_y, drain_x, _column_y(sense))
+    d.via(cell, drain_x, _column_y(sense), "met1", "met2")
+    d.wire(cell, "met2", gate_x, rail_y, gate_x, gate_y)
+    d.via(cell, gate_x, gate_y, "met1", "met2")
 
-    # Ports
-    d.label(cell, "met1", "VDDA", *vdda)
-    d.label(cell, "met1", "VSSA", *vssa)
-    d.label(cell, "met1", "PG", *inject.sd[1])
-    d.label(cell, "met1", "NB", *sense.gate["top"])
+    # Rings around the cell
+    box = cell.dbbox()
+    rings = frame.Rings(cell, box.left, box.bottom, box.right, box.top)
+
+    # Taps strapped to the rings on met1
+    for tap_box, side in ((left_tap, "left"), (right_tap, "right")):
+        x = tap_box[0] if side == "left" else tap_box[2]
+        for y in (_column_y(rows[1]), _column_y(rows[3])):
+            rings.strap("VDDA", side, y, x - 0.13 if side == "left" else x + 0.13, 0.5)
+    for side, x in (("left", vssa[0] + 0.13), ("right", vssa[2] - 0.13)):
+        rings.strap("VSSA", side, rail_y, x, 0.5)
+
+    # Ports across the rings to the top edge
+    pg_x = inject.column_x(0)
+    d.via(cell, pg_x, _column_y(inject), "met1", "met2")
+    rings.cross("PG", "top", pg_x, _column_y(inject), 0.26, port="PG", pin_width=PIN_WIDTH)
+    nb_x = (sense.gate["top"][0] + sense.gate["top"][2]) / 2
+    nb_y = (sense.gate["top"][1] + sense.gate["top"][3]) / 2
+    d.via(cell, nb_x, nb_y, "met1", "met2")
+    rings.cross("NB", "top", nb_x, nb_y, 0.26, port="NB", pin_width=PIN_WIDTH)
+    for net, x in (("VSSA", VSSA_PIN_X), ("VDDA", VDDA_PIN_X)):
+        rings.cross(net, "top", x, rings.centre(net, "top"), SUPPLY_PIN, port=net)
+
+    rings.draw()
     return cell
 
 
