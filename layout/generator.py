@@ -371,9 +371,6 @@ def mim_block(layout):
     r.lanes(block, top, [["VR2", "NZ"] + unique(links(top)), ["VSSA"], ["PG2"]], row_y + height, 1, "VSSA",
             top_y, span, far=["NZ"], through=["PG2"])
     block.far = []
-    for y in (0.0, top_y):
-        r.rail(cell, "p", -r.RAIL_OVERHANG, right + r.RAIL_OVERHANG, y, right + r.RAIL_OVERHANG)
-        block.ties.append(y)
 
     # Miller plates to the lanes: NZ straight across, PG2 down from the top row
     d.via(cell, meet_x, lane_nz, "met2", "met3")
@@ -386,6 +383,12 @@ def mim_block(layout):
     d.via(cell, vdda_x, miller_y + end_y, "met1", "met3")
     block.far_x = vdda_x
     block.rails.append(("VDDA", miller_y + end_y))
+
+    # RZ's rails, under the capacitors' plates to the far side
+    for y in (0.0, top_y):
+        r.rail(cell, "p", -r.RAIL_OVERHANG, right + r.RAIL_OVERHANG, y, block.far_x)
+        block.rails.append(("VSSA", y))
+        block.ties.append(y)
     block.bottom = min(-r.TAP_HALF - 0.5, miller_y - p.MIM_M3_ENC)
     block.top = max(top_y + r.TAP_HALF + 0.5, miller_y + length + p.MIM_M3_ENC)
     return block

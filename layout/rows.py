@@ -18,11 +18,12 @@ EDGE = 1.5
 SUPPLIES = ("VDDA", "VSSA")
 WELL_MARGIN = 1.0
 
-# Fill keep-out layers of met1 to met5, which the kit's fill generator honours.
-# The FOM and poly ones (22/24, 33/24) are not drawn, because Magic reads them
-# as active obstructions and then extracts no device under them.
-FILL_BLOCK = {"met1": (62, 24), "met2": (105, 52), "met3": (107, 24), "met4": (112, 4), "met5": (117, 4)}
-FILL_CLEAR = 0.3
+# Fill keep-out over matched devices, on met4 and met5 only. Magic reads the
+# kit's FOM and poly keep-outs (22/24, 33/24) as active obstructions and then
+# extracts no device under them, and it reads the met1 to met3 ones as
+# obstructions of their metal planes, which lowers the extracted wiring
+# capacitance of the wires beneath.
+FILL_BLOCK = {"met4": (112, 4), "met5": (117, 4)}
 
 
 class CentroidError(RuntimeError):
@@ -51,17 +52,11 @@ def check_centroids(name, places, groups, axis=0, tolerance=0.005):
 
 
 def fill_block(cell, boxes):
-    """Mark areas where no fill may be placed.
-
-    Magic reads the met2 keep-out as wide met2 and applies its wide spacing
-    rule to it, so on met2 the keep-out stops FILL_CLEAR short of every wire.
-    """
+    """Mark areas where no fill may be placed."""
     layout = cell.layout()
     area = db.Region([db.Box(d.nm(x0), d.nm(y0), d.nm(x1), d.nm(y1)) for x0, y0, x1, y1 in boxes])
-    wires = db.Region(cell.begin_shapes_rec(d.layer_index(cell, "met2"))).sized(d.nm(FILL_CLEAR))
-    for layer, (number, datatype) in FILL_BLOCK.items():
-        shapes = area - wires if layer == "met2" else area
-        cell.shapes(layout.layer(number, datatype)).insert(shapes)
+    for number, datatype in FILL_BLOCK.values():
+        cell.shapes(layout.layer(number, datatype)).insert(area)
 
 
 # Units, drawn once each
