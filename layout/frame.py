@@ -139,18 +139,18 @@ class Rings:
         at the boundary, pin_width across.
         """
         end = self.boundary(side)
+        inward = {"left": 1, "bottom": 1, "right": -1, "top": -1}[side]
+        start += inward * width / 2.0
         if side in ("left", "right"):
-            d.wire(self.cell, "met2", start, along, end, along, width=width)
             box = (min(start, end), along - width / 2.0, max(start, end), along + width / 2.0)
         else:
-            d.wire(self.cell, "met2", along, start, along, end, width=width)
             box = (along - width / 2.0, min(start, end), along + width / 2.0, max(start, end))
+        d.box(self.cell, "met2", *box)
         for ring in ("VDDA", "VSSA"):
             if ring != net:
                 self.cut(ring, "met2", *box)
         if port:
             half = (pin_width or width) / 2.0
-            inward = {"left": 1, "bottom": 1, "right": -1, "top": -1}[side]
             reach = end + inward * PIN_LENGTH
             if side in ("left", "right"):
                 d.label(self.cell, "met2", port, min(end, reach), along - half, max(end, reach), along + half)

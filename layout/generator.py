@@ -493,7 +493,7 @@ def draw(layout):
         for net, y in block.rails:
             rings.strap(net, side, spot.y(y), spot.x(block.far_x), r.RAIL_WIDTH)
         for net, y in block.far:
-            port = net if net in PORTS else None
+            port = net if net in PORTS and net not in r.SUPPLIES else None
             rings.cross(net, side, spot.y(y), spot.x(block.far_x), r.LANE_WIDTH, port=port, pin_width=PIN_WIDTH)
 
     # Trunks, the two bottom ports carried down across the rings
