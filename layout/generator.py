@@ -272,7 +272,7 @@ def pnp_resistor_block(layout):
     check("R1 and R2 row", places, ["R1", "R2", "D"])
 
     # Pnp array, its matching asserted as it is drawn
-    array, terminals, _ = p.pnp_array(layout, PNP_ORDER, check)
+    array, terminals = p.pnp_array(layout, PNP_ORDER, check)
     array_span = 5 * p.PNP_SIZE
     array_x = p.STRAP_OUTER + 0.6
 

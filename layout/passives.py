@@ -94,7 +94,8 @@ def pnp_array(layout, order, check):
     arm ends in the channel above it, where its exit climbs to met3 and crosses
     the ring. A dummy's emitter and base are tied to its collector on li1. The
     collector rings are strapped on met1 along every channel, the outer four
-    sides included. Returns the cell and its terminals.
+    sides included. check asserts the centroids before anything is drawn.
+    Returns the cell and the met2 ends of VE1 and VE2.
     """
     size = len(order)
     labels = {}
@@ -192,8 +193,7 @@ def pnp_array(layout, order, check):
     d.wire(cell, "met3", out_x, channel, centre, channel, width=ARM)
     d.via(cell, out_x, channel, "met2", "met3")
     terminals.add("VE1", "met2", out_x, channel)
-    terminals.add("VSSA", "met1", -STRAP_OUTER, -STRAP_OUTER)
-    return cell, terminals, places
+    return cell, terminals
 
 
 # res_high_po rows

@@ -123,6 +123,8 @@ class Block:
         self.lane_at = {}
         self.exit_x = -EDGE
         self.far_x = 0.0
+        self.bottom = 0.0
+        self.top = 0.0
 
     def place(self, group, x, y):
         self.places.setdefault(group, []).append((x, y))
