@@ -437,12 +437,15 @@ def draw(layout):
     # of them touch.
     placed = []
 
+    column_far = min(spine_left + block.exit_x - block.far_x for block in left)
+
     def stack(blocks, y, side):
         for block in blocks:
             if side == "right":
                 spot = Placed(block, spine_right - block.exit_x, y - block.bottom, False)
             else:
-                spot = Placed(block, spine_left + block.exit_x, y - block.bottom, True)
+                # Flush with the column's far side, so that IPTAT and IREF are short
+                spot = Placed(block, column_far + block.far_x, y - block.bottom, True)
             placed.append(spot)
             y = spot.y(block.top) + BLOCK_GAP
         return y
