@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, by reviewers who had only the specification and the plan. They worked concrete cases through it at the worst corner and reported each fault with its failing case. A second reading of the plan and the specification added case 10. Cases 11 to 16 come from a reading of the first landing's netlists and waveforms, and cases 17 to 20 from a review of the counter and model plan by a reviewer who had only the specification and the plan. The table keeps each finding, how the design answers it, and the run or test that covers it. Where a part is not built yet, the case stands in ``signoff/pending``.
+The plan was reviewed before design started, by reviewers who had only the specification and the plan. They worked concrete cases through it at the worst corner and reported each fault with its failing case. A second reading of the plan and the specification added case 10. Cases 11 to 16 come from a reading of the first landing's netlists and waveforms, and cases 17 to 20 from a review of the counter and model plan by a reviewer who had only the specification and the plan. Cases 21 to 34 come from a reading of the second landing, its drawn core and a fresh clone, with scratch runs at more corners. Cases 27 to 34 are answered here, and cases 21 to 26, on the model's agreement and noise and the counter's first clock edges, are not answered yet. The table keeps each finding, how the design answers it, and the run or test that covers it. Where a part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,33 @@ The plan was reviewed before design started, by reviewers who had only the speci
      - minor
      - The model bench reads 64 conversions at seeded clock phases at each point of a 0.05 °C grid, so a locked point shows as the worst standard deviation. No dither is built, because fine resolution is met (0.027 °C at ff_hot) with the jitter estimate. That estimate leaves out the current noise integrated on C, and a much smaller jitter would let lock-in show more.
      - fine_resolution on the temperature grid
+   * - 27
+     - The README's two set-up commands failed on a fresh clone. ``make main`` stopped because the drawn start-up did not exist, and ``make test`` failed two tests because the Verilator model was not built. CI hid both because it ran ``make build`` first.
+     - serious
+     - ``make main`` depends on the drawings, the d_cosim build and the venv as files, and ``make test`` on the Verilator model, and ``make model`` makes its own folder. The bench helpers left the readout package for benches/. CI clones the commit into an empty folder and runs both commands there with an empty HOME before it builds anything else.
+     - the fresh-clone step at the start of ``.ci/run``
+   * - 29
+     - The drawn core was not ready for assembly. Its pins were small met1 stubs on one stretch of the bottom edge, the supplies were single 0.4 µm trunks fed through up to 183 µm of li1, and IPTAT carried 12.8 fF of wiring.
+     - moderate
+     - Each cell has a VDDA ring inside a VSSA ring with every tap strapped on met1. IPTAT and IREF leave on the generator's edge that faces the integrator between VSSA shields, and PG and NB on the edge that faces the start-up, whose pins face back. IPTAT now carries 2.98 fF of wiring.
+     - nevtik_core DRC and LVS, the extracted rows (doc/notes/layout.md)
+   * - 30
+     - The generator's trunks were ordered by net name by an automatic lane packer. PG ran beside PG2 and NZ, VR2 ran between VDDA and VSSA for 218 µm, clamp A's inputs saw VDDA unequally (8.0 fF and 0.9 fF), and RZ sat about 270 µm from its Miller capacitor.
+     - serious
+     - The lane packer is gone. Every lane and spine slot is listed by hand, VSSA slots separate loop A's nets from loop B's, the clamp inputs run as pairs between shields, and RZ sits beside the Miller capacitor. Extracted, PG couples 0.00 fF to PG2 and to NZ, VE1 and VR1 see 1.24 fF and 1.23 fF to VDDA, and VR2 1.39 fF.
+     - generator_stability, supply_step_ends and the extracted rows
+   * - 31
+     - The pnp array had no dummy ring, its collector rail ran on two sides only, and Q1 left on a narrow strap over two Q2 units while each Q2 unit had four vias, so swapping Q1 with a Q2 unit passed DRC and LVS.
+     - serious
+     - A 5 × 5 array with Q1 at the centre, the eight Q2 units around it and 16 dummies around them, the collector strapped along every channel and all four outer sides, and the same emitter stack and exit on every unit. The script asserts the centroid of every matched group as it draws, and a test swaps one unit in each group and expects the build to stop.
+     - nevtik_core LVS and the planted fault generator_emitter_via, tests/test_layout_centroids.py, accuracy on the extracted generator
+   * - 32
+     - The NB bias mirror was not interdigitated (TB TB NB TA TA TA TA TA TA PC, no dummies), so tail A's centroid sat 30.6 µm from NB, tail B's 14.0 µm and the PC sink's 61.2 µm.
+     - moderate
+     - One row of identical w=2 l=8 units in the order D TA TB TA TA NB PC TA TA TB TA D. Tail A, tail B and the NB and PC pair share one centroid, and NB and PC each sit half a pitch from it, because one row cannot put two single units on one point.
+     - the centroid assertions, the headroom ledger, generator_stability
+   * - 33
+     - Four met3 plate wires crossed all 53 R1 and R2 segments, which no extraction sees, and the cell had no fill keep-out over its matched devices.
+     - moderate
+     - No wire crosses a resistor body. The fill keep-out is drawn on met4 and met5 over the matched devices. The kit's keep-out layers for diffusion, poly and met2 stop Magic from extracting devices or break its wide-metal rule, and the met1 one removes about 240 fF from the extracted wiring, so those are not drawn (doc/notes/layout.md).
+     - nevtik_core DRC
