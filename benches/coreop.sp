@@ -20,13 +20,14 @@ let idd_ua = -i(vsup)*1e6
 let pg_v = v(pg)
 let nb_v = v(nb)
 let pg2_v = v(xgen.pg2)
-let pc_v = v(xgen.xcore.pc)
+let pc_v = v(xgen.pc)
 let ve1_v = v(xgen.ve1)
 let ve2_v = v(xgen.xcore.ve2)
 let vr1_v = v(xgen.vr1)
 let vr2_v = v(xgen.vr2)
 let tail_a_v = v(xgen.taila)
 let tail_b_v = v(xgen.tailb)
-print iptat_ua iref_ua idd_ua pg_v nb_v pg2_v pc_v ve1_v ve2_v vr1_v vr2_v tail_a_v tail_b_v
+let fold_a_v = v(xgen.xcla.foldp)
+print iptat_ua iref_ua idd_ua pg_v nb_v pg2_v pc_v ve1_v ve2_v vr1_v vr2_v tail_a_v tail_b_v fold_a_v
 .endc
 .end

@@ -32,10 +32,11 @@ cosc osc 0 10f
 
 .control
 set num_threads=1
-save v(vdda) v(pg) v(xgen.pg2) v(xgen.xcore.pc) v(nb) v(xgen.ve1)
+save v(vdda) v(pg) v(xgen.pg2) v(xgen.pc) v(nb) v(xgen.ve1)
 + v(xgen.xcore.s1) v(xgen.xcore.s3) v(xgen.xcore.sr1) v(xgen.xcore.sr2)
 + v(xgen.vr2) v(iptat) v(iref) v(xgen.taila) v(xgen.tailb)
-+ v(xgen.xcla.diode) v(xgen.xclb.diode) v(vcap)
++ v(xgen.xcla.foldp) v(xgen.xcla.foldn) v(xgen.xcla.caso)
++ v(xgen.xclb.diode) v(vcap)
 tran 20n 120u
 
 * settled loop, after the power-up transient
@@ -49,8 +50,10 @@ let r2_source = vdda - v(xgen.xcore.sr1)
 let r2_cascode = v(xgen.xcore.sr1) - v(xgen.vr2)
 let ref_source = vdda - v(xgen.xcore.sr2)
 let ref_cascode = v(xgen.xcore.sr2) - v(iref)
-let load_a = vdda - v(xgen.xcla.diode)
-let pair_a = v(pg) - v(xgen.taila)
+let fold_a = vdda - max(v(xgen.xcla.foldp), v(xgen.xcla.foldn))
+let pair_a = min(v(xgen.xcla.foldp), v(xgen.xcla.foldn)) - v(xgen.taila)
+let mirror_a = v(pg) - v(xgen.xcla.caso)
+let mirror_bottom_a = v(xgen.xcla.caso)
 let load_b = vdda - v(xgen.xclb.diode)
 let pair_b = v(xgen.pg2) - v(xgen.tailb)
 let ve1 = v(xgen.ve1)
@@ -66,8 +69,10 @@ meas tran vsd_r2_source_v min r2_source from=80u to=120u
 meas tran vsd_r2_cascode_v min r2_cascode from=80u to=120u
 meas tran vsd_ref_source_v min ref_source from=80u to=120u
 meas tran vsd_ref_cascode_v min ref_cascode from=80u to=120u
-meas tran vsg_load_a_v avg load_a from=80u to=120u
+meas tran vsd_fold_a_v min fold_a from=80u to=120u
 meas tran vds_pair_a_v min pair_a from=80u to=120u
+meas tran vds_mirror_a_v min mirror_a from=80u to=120u
+meas tran vds_mirror_bottom_a_v min mirror_bottom_a from=80u to=120u
 meas tran vsg_load_b_v avg load_b from=80u to=120u
 meas tran vds_pair_b_v min pair_b from=80u to=120u
 meas tran ve1_v avg ve1 from=80u to=120u

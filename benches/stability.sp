@@ -10,8 +10,8 @@ rsup vsup vdda 10
 * a current source at each clamp output for the two injections. The loops are
 * broken inside the cell, so this deck includes the generator's schematic
 * itself and stays on the schematic once the cell is drawn.
-xcore vdda 0 pg pg2 nb iptat iref ve1 vr1 vr2 taila tailb nevtik_generator_core
-xcla vdda 0 ve1 vr1 pga taila nevtik_clamp_a
+xcore vdda 0 pg pg2 nb iptat iref ve1 vr1 vr2 taila tailb pc nevtik_generator_core
+xcla vdda 0 ve1 vr1 pga taila pc nb nevtik_clamp_a
 xclb vdda 0 ve1 vr2 pgb tailb nevtik_clamp_b
 xstart vdda 0 pg nb nevtik_startup
 vinja pg pga dc 0 ac 0

@@ -8,7 +8,7 @@ XM2 N2 GATE N1 VDDA sky130_fd_pr__pfet_01v8 w=13 l=15.3 ad=3.77 as=3.77 pd=26.58
 XM3 OUT GATE N2 VDDA sky130_fd_pr__pfet_01v8 w=13 l=15.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 .ends nevtik_source_unit
 
-* Clamp load unit
+* Clamp B load unit
 .subckt nevtik_load_unit VDDA GATE OUT
 XM1 N1 GATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=36 l=14 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XM2 OUT GATE N1 VDDA sky130_fd_pr__pfet_01v8 w=36 l=14 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -20,29 +20,111 @@ XM2 OUT GATE N1 VDDA sky130_fd_pr__pfet_01v8 w=36 l=14 ad=10.44 as=10.44 pd=72.5
 * 0.17 mV.
 
 * Clamp A, between VE1 and VR1
-.subckt nevtik_clamp_a VDDA VSSA INP INN OUT TAIL
+* A folded cascode. Pfet sources near VDDA feed the pair's drains, so the pair
+* keeps about 1.1 V across it wherever PG has to sit, and PG is the one
+* high-impedance node, loaded by the source gates.
+.subckt nevtik_clamp_a VDDA VSSA INP INN OUT TAIL PC NB
 
 * input pair, nfet_01v8_lvt in weak inversion
 * W/L of 1 keeps VGS low enough that tail A stays out of deep triode at 125 C,
-* where VE1 falls to 0.49 V. At W/L 1/4 the tail sank to 15 mV and a fifth of
-* its current, and the slow clamp stretched the start-up at ss, 1.62 V, 125 C.
-* OUT still clears TAIL by 0.12 V at ss, -40 C.
-XMI1A OUT INP I1A VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* where VE1 falls to 0.49 V. Twice the area would take the pair from 0.26 mV to
+* 0.18 mV of offset, but its gate capacitance on VR1 cut loop A's margin to
+* 41 degrees at ss, -40 C.
+XMI1A FOLDP INP I1A VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMI1B I1A INP I1B VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMI1C I1B INP I1C VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMI1D I1C INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMI2A DIODE INN I2A VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMI2A FOLDN INN I2A VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMI2B I2A INN I2B VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMI2C I2B INN I2C VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMI2D I2C INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* loads
-* W/L per current is close to that of the PTAT sources at clamp A's 0.75 uA a
-* side, so OUT sits where PG must. Two w=36 l=14 devices in series give each
-* load 1008 um^2 and a sigma(VT) of 0.18 mV, and moderate inversion scales that
-* down at the clamp's input.
-XML1 VDDA DIODE OUT nevtik_load_unit
-XML2 VDDA DIODE DIODE nevtik_load_unit
+* folding sources
+* Four PTAT source units a side carry 1 uA against the pair's 0.75 uA at tt.
+* The eight together exceed tail A's six units, so one fold node always keeps
+* current for its cascode, however the pair is steered. Their gm is 0.7 of the
+* pair's, so they keep the sources' own size.
+XMF1A VDDA FOLDGATE FOLDP nevtik_source_unit
+XMF1B VDDA FOLDGATE FOLDP nevtik_source_unit
+XMF1C VDDA FOLDGATE FOLDP nevtik_source_unit
+XMF1D VDDA FOLDGATE FOLDP nevtik_source_unit
+XMF2A VDDA FOLDGATE FOLDN nevtik_source_unit
+XMF2B VDDA FOLDGATE FOLDN nevtik_source_unit
+XMF2C VDDA FOLDGATE FOLDN nevtik_source_unit
+XMF2D VDDA FOLDGATE FOLDN nevtik_source_unit
+
+* folding bias, one unit on one NB sink
+XMFB VDDA FOLDGATE FOLDGATE nevtik_source_unit
+XMFS FOLDGATE NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fold kick
+* FOLDGATE carries 34 pF and one sink unit pulls it down, while NB turns the
+* tail on within a microsecond of the start-up kick. Without help the pair
+* drags both fold nodes to the tail, PG loses its pull-up and the core runs at
+* four times its current for 35 us at ss, -40 C. XMHS turns XMHP on while FOLDP
+* is a threshold below VDDA. In operation FOLDP sits 0.25 V below VDDA and both
+* are off.
+XMHS KICKFOLD FOLDP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHR KICKFOLD NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHP FOLDGATE KICKFOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pfet cascodes
+* At a quarter of the core cascodes' width and current they leave the folding
+* sources the core sources' 0.23 V at ss, -40 C.
+XMCP OUT PC FOLDP VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCN DIODE PC FOLDN VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* nmos mirror, wide-swing cascoded
+* The output side swings 0.36 V with VDDA and the diode side does not, so the
+* bottoms sit below cascodes. Each bottom is three strings of four units (W/L
+* 3/16), whose gm at a third of the pair's current is a quarter of the pair's,
+* which keeps the mirror's share of the offset near 0.1 mV.
+XMBOA1 BOA1 DIODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOA2 BOA2 DIODE BOA1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOA3 BOA3 DIODE BOA2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOA4 CASO DIODE BOA3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOB1 BOB1 DIODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOB2 BOB2 DIODE BOB1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOB3 BOB3 DIODE BOB2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOB4 CASO DIODE BOB3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOC1 BOC1 DIODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOC2 BOC2 DIODE BOC1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOC3 BOC3 DIODE BOC2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBOC4 CASO DIODE BOC3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO1 OUT NCAS CASO VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO2 OUT NCAS CASO VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDA1 BDA1 DIODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDA2 BDA2 DIODE BDA1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDA3 BDA3 DIODE BDA2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDA4 CASD DIODE BDA3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDB1 BDB1 DIODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDB2 BDB2 DIODE BDB1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDB3 BDB3 DIODE BDB2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDB4 CASD DIODE BDB3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDC1 BDC1 DIODE VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDC2 BDC2 DIODE BDC1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDC3 BDC3 DIODE BDC2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBDC4 CASD DIODE BDC3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND1 DIODE NCAS CASD VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND2 DIODE NCAS CASD VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror cascode bias
+* Twelve units in series (W/L 1/48) on one source unit hold the bottoms 0.2 V
+* above VSSA at -40 C and 0.3 V at 125 C. That leaves the output cascode 0.1 V
+* at sf, 1.62 V, -40 C, where PG sits 0.30 V above VSSA.
+XMCB VDDA FOLDGATE NCAS nevtik_source_unit
+XMNC1 NC1 NCAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC2 NC2 NCAS NC1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC3 NC3 NCAS NC2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC4 NC4 NCAS NC3 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC5 NC5 NCAS NC4 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC6 NC6 NCAS NC5 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC7 NC7 NCAS NC6 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC8 NC8 NCAS NC7 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC9 NC9 NCAS NC8 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC10 NC10 NCAS NC9 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC11 NC11 NCAS NC10 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC12 NCAS NCAS NC11 VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends nevtik_clamp_a
 
@@ -60,7 +142,9 @@ XMI2B I2A INN I2B VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=
 XMI2C I2B INN I2C VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMI2D I2C INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* loads, as in clamp A
+* loads
+* Two w=36 l=14 devices in series give each load 1008 um^2 and a sigma(VT)
+* of 0.18 mV.
 XML1 VDDA DIODE OUT nevtik_load_unit
 XML2 VDDA DIODE DIODE nevtik_load_unit
 
@@ -69,7 +153,7 @@ XML2 VDDA DIODE DIODE nevtik_load_unit
 
 * Core
 * The clamps close the two loops from outside, so a bench can open either one.
-.subckt nevtik_generator_core VDDA VSSA PG PG2 NB IPTAT IREF VE1 VR1 VR2 TAILA TAILB
+.subckt nevtik_generator_core VDDA VSSA PG PG2 NB IPTAT IREF VE1 VR1 VR2 TAILA TAILB PC
 
 * Q1 one unit, Q2 eight units
 XQ1 VSSA VSSA VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -275,7 +359,7 @@ XRZ_30 RZ_29 VR2 VSSA sky130_fd_pr__res_high_po w=1 l=41
 
 
 .subckt nevtik_generator VDDA VSSA PG NB IPTAT IREF
-XCORE VDDA VSSA PG PG2 NB IPTAT IREF VE1 VR1 VR2 TAILA TAILB nevtik_generator_core
-XCLA VDDA VSSA VE1 VR1 PG TAILA nevtik_clamp_a
+XCORE VDDA VSSA PG PG2 NB IPTAT IREF VE1 VR1 VR2 TAILA TAILB PC nevtik_generator_core
+XCLA VDDA VSSA VE1 VR1 PG TAILA PC NB nevtik_clamp_a
 XCLB VDDA VSSA VE1 VR2 PG2 TAILB nevtik_clamp_b
 .ends nevtik_generator
