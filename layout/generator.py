@@ -14,20 +14,28 @@ PORTS = ["VDDA", "VSSA", "PG", "NB", "IPTAT", "IREF"]
 # Inner nets that benches probe, labelled as text only so that they stay nets
 # and never become ports. Names are the schematic's, flattened.
 PROBED = {
-    "PG2": "PG2", "VE1": "VE1", "VR1": "VR1", "VR2": "VR2", "TAILA": "TAILA", "TAILB": "TAILB",
-    "PC": "XCORE_PC", "DIODE_A": "XCLA_DIODE", "DIODE_B": "XCLB_DIODE", "VE2": "XCORE_VE2",
-    "S1": "XCORE_S1", "S3": "XCORE_S3", "SR1": "XCORE_SR1", "SR2": "XCORE_SR2",
+    "PG2": "PG2", "PC": "PC", "VE1": "VE1", "VR1": "VR1", "VR2": "VR2", "TAILA": "TAILA", "TAILB": "TAILB",
+    "DIODE_A": "XCLA_DIODE", "DIODE_B": "XCLB_DIODE", "FOLDP": "XCLA_FOLDP", "FOLDN": "XCLA_FOLDN",
+    "CASO": "XCLA_CASO", "VE2": "XCORE_VE2", "S1": "XCORE_S1", "S3": "XCORE_S3", "SR1": "XCORE_SR1",
+    "SR2": "XCORE_SR2",
 }
 
 # Device sizes, as in the schematic
 SOURCE = dict(kind="pfet_01v8", w=13.0, l=15.3, series=3)
 SOURCE_DUMMY = dict(kind="pfet_01v8", w=39.0, l=15.3, fingers=3)
 CASCODE = dict(kind="pfet_01v8", w=40.0, l=1.0, fingers=4)
+CLAMP_CASCODE = dict(kind="pfet_01v8", w=5.0, l=1.0)
+KICK_SENSE = dict(kind="pfet_01v8", w=1.0, l=8.0)
 R2_SOURCE = dict(kind="pfet_01v8", w=7.0, l=14.0)
 LOAD = dict(kind="pfet_01v8", w=36.0, l=14.0, fingers=2)
 PAIR_A = dict(kind="nfet_01v8_lvt", w=32.0, l=8.0, fingers=2)
 PAIR_B = dict(kind="nfet_01v8_lvt", w=16.0, l=16.0)
 BIAS_UNIT = dict(kind="nfet_01v8", w=2.0, l=8.0)
+# The folding array's inner dummies are shortened to 15.26 um gates, which
+# makes them exactly as wide as a source unit and keeps the array's columns
+# on one pitch. The end dummies are single gates of the unit's own size.
+FOLD_DUMMY = dict(kind="pfet_01v8", w=39.0, l=15.26, fingers=3)
+FOLD_END = dict(kind="pfet_01v8", w=13.0, l=15.3)
 MIM_MILLER = (63.0, 63.0)
 MIM_HOLD = (32.0, 32.0)
 
@@ -44,14 +52,30 @@ NB_ORDER = ["D", "TA", "TB", "TA", "TA", "NB", "PC", "TA", "TA", "TB", "TA", "D"
 R2_SOURCE_ORDER = ["D", "SR1", "SR1", "SR2", "SR1", "SR1", "SR1", "SR1", "SR2", "SR1", "SR1", "D"]
 LOAD_ORDER = ["D", "ML1", "ML2", "ML2", "ML1", "D"]
 PAIR_ORDER = ["D", "1", "2", "2", "1", "1", "2", "2", "1", "D"]
+
+# Clamp A's folding sources, rows from the bottom up, each row between two end
+# dummies. F1 feeds FOLDP, F2 FOLDN, FB is the diode on FOLDGATE and CB feeds NCAS.
+FOLD_ORDER = [
+    "F1 D  F2",
+    "F2 FB F1",
+    "F1 CB F2",
+    "F2 D  F1",
+]
+FOLD_DRAINS = {"F1": "FOLDP", "F2": "FOLDN", "FB": "FOLDGATE", "CB": "NCAS"}
+
+# Clamp A's nmos mirror, rows from the bottom up. BO and BD are the bottom
+# units of the output and diode sides, taken four at a time as one string in
+# series, and NO and ND their cascodes. A string must stay in one row.
+MIRROR_ORDER = [
+    "D BO BD BD BO BO BD BD BO BO BD BD BO BO BD BD BO D",
+    "D BO BD BD BO NO ND ND NO BO BD BD BO D",
+]
+STRING_UNITS = 4
+CASCODE_BIAS_UNITS = 12
+CLAMP_CASCODE_ORDER = ["D", "CP", "CN", "CN", "CP", "D"]
 R_SEGMENTS = 51
 R1_POSITIONS = [6, 19, 31, 44]
 RZ_SEGMENTS = 30
-
-# Room left for clamp A's next units: a band of pfet units beside the clamp A
-# loads and more w=2 l=8 units at the end of the NB mirror row
-ROOM_BAND = 24.0
-ROOM_NB_ROW = 60.0
 
 # Spine slots from the source column outward. A slot may carry two nets at
 # different heights. VSSA slots shield loop A's nets from loop B's.
@@ -60,7 +84,8 @@ SPINE = [
     ["VSSA"],
     ["VE1"], ["VR1", "VR2"],
     ["VSSA"],
-    ["DIODE_A", "DIODE_B"], ["TAILA"],
+    ["DIODE_A", "DIODE_B"], ["TAILA"], ["FOLDP"], ["FOLDN"], ["CASO"], ["CASD"], ["NCAS"], ["FOLDGATE"],
+    ["KICKFOLD"],
     ["VSSA"],
     ["TAILB"], ["PG2", "NB"],
 ]
@@ -115,58 +140,170 @@ def output_block(layout):
 # Right stack
 
 def nb_block(layout):
-    """NB mirror interdigitated around NB, with room for more units at the far end."""
+    """NB mirror interdigitated around NB, then clamp A's fold sink and kick units."""
     part = r.unit(layout, "gen_bias_unit", **BIAS_UNIT)
     drains = {"D": "VSSA", "TA": "TAILA", "TB": "TAILB", "NB": "NB", "PC": "PC"}
     items = [Item(group, part, "VSSA" if group == "D" else "NB", ["VSSA", drains[group]]) for group in NB_ORDER]
-    below = [["NB"], ["PC"], ["TAILA"], ["VSSA"], ["TAILB"]]
-    row = Row(items, below=below, above=[["NB"]], room=ROOM_NB_ROW)
+
+    # Add clamp A's fold sink XMFS and its kick units XMHR and XMHP
+    items += [
+        Item("FS", part, "NB", ["VSSA", "FOLDGATE"]),
+        Item("HR", part, "NB", ["VSSA", "KICKFOLD"]),
+        Item("HP", part, "KICKFOLD", ["VSSA", "FOLDGATE"]),
+    ]
+    below = [["NB"], ["PC"], ["FOLDGATE"], ["KICKFOLD"], ["TAILA"], ["VSSA"], ["TAILB"]]
+    row = Row(items, below=below, above=[["NB"], ["KICKFOLD"]])
     block = r.mos_block(layout, "gen_nb_mirror", "nfet", [row])
     places = dict(block.places)
     places["NB PC"] = places["NB"] + places["PC"]
     check("NB mirror", places, ["TA", "TB", "NB PC", "D"])
-    right = max(x for points in block.places.values() for x, _ in points) + part.width / 2.0
-    keep_out(block, -0.5, 0.0, right + 0.5, block.top - 0.7)
+    matched = [x for group in NB_ORDER for x, _ in block.places[group]]
+    keep_out(block, -0.5, 0.0, max(matched) + part.width / 2.0 + 0.5, block.top - 0.7)
     return block
 
 
 def bias_block(layout):
-    """Core cascodes, the cascode bias and the NB source."""
+    """Core cascodes, the cascode bias, the NB source, then clamp A's cascodes and kick sense."""
     cascode = r.unit(layout, "gen_cascode", **CASCODE)
     bias = r.unit(layout, "gen_cascode_bias", "pfet_01v8", 1.0, 15.0)
     nb_source = r.unit(layout, "gen_nb_source", "pfet_01v8", 4.0, 18.0)
+    clamp_cascode = r.unit(layout, "gen_clamp_cascode", **CLAMP_CASCODE)
+    kick_sense = r.unit(layout, "gen_kick_sense", **KICK_SENSE)
     items = [
         Item("MC1", cascode, "PC", r.alternate("S1", "VE1", cascode)),
         Item("MC2", cascode, "PC", r.alternate("S2", "VR1", cascode)),
         Item("MPB", bias, "PC", ["VDDA", "PC"]),
         Item("MP5", nb_source, "PG", ["VDDA", "NB"]),
     ]
-    below = [["VSSA"], ["VE1"], ["VR1"], ["VSSA"], ["S1"], ["S2"], ["PC"], ["NB"]]
-    row = Row(items, below=below, above=[["PC"], ["PG"]], full=["VSSA", "VE1", "VR1"])
-    return r.mos_block(layout, "gen_bias", "pfet", [row])
+
+    # Add clamp A's cascodes XMCP and XMCN as two w=5 halves each, then XMHS
+    ends = {"D": ("VDDA", "VDDA"), "CP": ("FOLDP", "PG"), "CN": ("FOLDN", "DIODE_A")}
+    for group in CLAMP_CASCODE_ORDER:
+        gate = "VDDA" if group == "D" else "PC"
+        items.append(Item(group, clamp_cascode, gate, list(ends[group])))
+    items.append(Item("MHS", kick_sense, "FOLDP", ["VDDA", "KICKFOLD"]))
+
+    below = [["VSSA"], ["VE1"], ["VR1"], ["VSSA"], ["S1"], ["S2"], ["PC"], ["NB"],
+             ["FOLDP"], ["FOLDN"], ["PG"], ["DIODE_A"], ["KICKFOLD"]]
+    row = Row(items, below=below, above=[["PC"], ["PG"], ["FOLDP"]], full=["VSSA", "VE1", "VR1"])
+    block = r.mos_block(layout, "gen_bias", "pfet", [row])
+    check("clamp A cascodes", block.places, ["CP", "CN", "D"])
+    xs = [x for group in ("CP", "CN", "D") for x, _ in block.places[group]]
+    half = clamp_cascode.width / 2.0
+    keep_out(block, min(xs) - half - 0.5, 0.0, max(xs) + half + 0.5, block.top - 0.7)
+    return block
+
+
+def fold_block(layout):
+    """Clamp A's folding sources on a common centroid in both directions, the bias units at its centre."""
+    part = r.unit(layout, "gen_source_unit", **SOURCE)
+    dummy = r.unit(layout, "gen_fold_dummy", **FOLD_DUMMY)
+    end = r.unit(layout, "gen_fold_end", **FOLD_END)
+    rows = []
+    for line in FOLD_ORDER:
+        groups = line.split()
+        items = [Item("D", end, "VDDA", ["VDDA", "VDDA"])]
+        for group in groups:
+            if group == "D":
+                items.append(Item("D", dummy, "VDDA", ["VDDA"] * len(dummy.sd)))
+            else:
+                items.append(Item(group, part, "FOLDGATE", [FOLD_DRAINS[group], "VDDA"]))
+        items.append(Item("D", end, "VDDA", ["VDDA", "VDDA"]))
+        drains = [FOLD_DRAINS[group] for group in groups if group != "D"]
+        below = [[net] for net in FOLD_DRAINS.values() if net in drains]
+        rows.append(Row(items, below=below, above=[["FOLDGATE"]]))
+
+    # Pad every channel to one depth, so that the rows keep one pitch
+    depth = max(len(row.below) for row in rows)
+    for row in rows:
+        row.below += [[] for _ in range(depth - len(row.below))]
+    block = r.mos_block(layout, "gen_fold_a", "pfet", rows)
+
+    places = dict(block.places)
+    places["FB CB"] = places["FB"] + places["CB"]
+    for axis in (0, 1):
+        check("clamp A folding sources", places, ["F1", "F2", "FB CB", "D"], axis=axis)
+    keep_out(block, -0.5, 0.0, block.far_x - r.EDGE + 0.5, block.top - 0.7)
+    return block
+
+
+def mirror_block(layout):
+    """Clamp A's cascoded nmos mirror interdigitated with dummies, and the twelve units of its cascode bias."""
+    part = r.unit(layout, "gen_bias_unit", **BIAS_UNIT)
+
+    # Draw the cascode bias string from VSSA up to NCAS in its own row
+    chain = ["VSSA"] + [f"_nc{index}" for index in range(1, CASCODE_BIAS_UNITS)] + ["NCAS"]
+    items = [Item("NC", part, "NCAS", chain[index:index + 2]) for index in range(CASCODE_BIAS_UNITS)]
+    rows = [Row(items, below=[chain[1:-1], ["NCAS"]], above=[["NCAS"]])]
+
+    # Join each string's four stages along its row
+    tops = {"BO": "CASO", "BD": "CASD"}
+    tags = {"BO": "o", "BD": "d"}
+    cascodes = {"NO": ["CASO", "PG"], "ND": ["CASD", "DIODE_A"]}
+    counts = {"BO": 0, "BD": 0}
+    widest = max(len(line.split()) for line in MIRROR_ORDER)
+    for line in MIRROR_ORDER:
+        groups = line.split()
+        items = []
+        strings = []
+        for group in groups:
+            if group == "D":
+                items.append(Item("D", part, "VSSA", ["VSSA", "VSSA"]))
+            elif group in cascodes:
+                items.append(Item(group, part, "NCAS", cascodes[group]))
+            else:
+                string, stage = divmod(counts[group], STRING_UNITS)
+                counts[group] += 1
+                joins = [f"_{tags[group]}{string}_{index}" for index in range(1, STRING_UNITS)]
+                nodes = ["VSSA"] + joins + [tops[group]]
+                items.append(Item(group, part, "DIODE_A", nodes[stage:stage + 2]))
+                if string not in strings:
+                    strings.append(string)
+
+        # Put the inner nodes on three tracks, which the pattern BO BD BD BO BO BD BD BO allows
+        inner = [[], [], []]
+        for string in strings:
+            inner[0] += [f"_d{string}_1", f"_o{string}_2", f"_d{string}_3"]
+            inner[1] += [f"_o{string}_1", f"_o{string}_3"]
+            inner[2] += [f"_d{string}_2"]
+        below = inner + [["CASO"], ["CASD"]]
+        above = [["DIODE_A"]]
+        if "NO" in groups:
+            below += [["PG"], ["DIODE_A"]]
+            above += [["NCAS"]]
+        indent = (widest - len(groups)) / 2.0 * (part.width + r.DEVICE_GAP)
+        rows.append(Row(items, below=below, above=above, indent=indent))
+    block = r.mos_block(layout, "gen_mirror_a", "nfet", rows)
+
+    check("clamp A mirror", block.places, ["BO", "BD", "NO", "ND", "D"])
+    check("clamp A mirror", block.places, ["BO", "BD"], axis=1)
+    keep_out(block, -0.5, 0.0, block.far_x - r.EDGE + 0.5, block.top - 0.7)
+    return block
 
 
 class Clamp:
-    """One clamp's nets and device sizes, so that clamp A can grow on its own."""
+    """One clamp's input, tail and drain nets and its pair's size."""
 
-    def __init__(self, side, out, inp, inn, diode, tail, pair):
+    def __init__(self, side, inp, inn, tail, pair, drains):
         self.side = side
-        self.out, self.inp, self.inn, self.diode, self.tail = out, inp, inn, diode, tail
+        self.inp, self.inn, self.tail = inp, inn, tail
         self.pair = pair
+        self.drains = drains
 
 
-CLAMP_A = Clamp("a", "PG", "VE1", "VR1", "DIODE_A", "TAILA", PAIR_A)
-CLAMP_B = Clamp("b", "PG2", "VE1", "VR2", "DIODE_B", "TAILB", PAIR_B)
+CLAMP_A = Clamp("a", "VE1", "VR1", "TAILA", PAIR_A, ("FOLDP", "FOLDN"))
+CLAMP_B = Clamp("b", "VE1", "VR2", "TAILB", PAIR_B, ("PG2", "DIODE_B"))
 
 
 def load_block(layout, clamp):
     """Load units ML1 ML2 ML2 ML1, the two series devices of each unit apart."""
     load = r.unit(layout, "gen_load_device", **LOAD)
+    out, diode = clamp.drains
     first, second = f"_l1{clamp.side}", f"_l2{clamp.side}"
     columns = {
         "D": ("VDDA", "VDDA"),
         ("ML1", 0): ("VDDA", first), ("ML2", 0): ("VDDA", second),
-        ("ML2", 1): (second, clamp.diode), ("ML1", 1): (first, clamp.out),
+        ("ML2", 1): (second, diode), ("ML1", 1): (first, out),
     }
     seen = {}
     items = []
@@ -177,9 +314,9 @@ def load_block(layout, clamp):
         stage = seen.get(group, 0)
         seen[group] = stage + 1
         outer, inner = columns[(group, stage)]
-        items.append(Item(group, load, clamp.diode, r.alternate(outer, inner, load)))
-    below = [[second], [first], [clamp.diode], [clamp.out]]
-    block = r.mos_block(layout, f"gen_loads_{clamp.side}", "pfet", [Row(items, below=below, above=[[clamp.diode]])])
+        items.append(Item(group, load, diode, r.alternate(outer, inner, load)))
+    below = [[second], [first], [diode], [out]]
+    block = r.mos_block(layout, f"gen_loads_{clamp.side}", "pfet", [Row(items, below=below, above=[[diode]])])
     check(f"clamp {clamp.side.upper()} loads", block.places, ["ML1", "ML2", "D"])
     keep_out(block, -0.5, 0.0, block.far_x - r.EDGE + 0.5, block.top - 0.7)
     return block
@@ -189,9 +326,10 @@ def pair_block(layout, clamp):
     """Input pair 1 2 2 1 1 2 2 1 over the four series devices of each side."""
     pair = r.unit(layout, f"gen_pair_{clamp.side}_device", **clamp.pair)
     tag = clamp.side
+    first, second = clamp.drains
     chains = {
-        "1": [clamp.out] + [f"_a{index}{tag}" for index in range(3)] + [clamp.tail],
-        "2": [clamp.diode] + [f"_b{index}{tag}" for index in range(3)] + [clamp.tail],
+        "1": [first] + [f"_a{index}{tag}" for index in range(3)] + [clamp.tail],
+        "2": [second] + [f"_b{index}{tag}" for index in range(3)] + [clamp.tail],
     }
     gates = {"1": clamp.inp, "2": clamp.inn}
     seen = {}
@@ -205,7 +343,7 @@ def pair_block(layout, clamp):
         chain = chains[group]
         items.append(Item(group, pair, gates[group], r.alternate(chain[stage], chain[stage + 1], pair)))
     below = [[f"_b0{tag}", f"_a1{tag}", f"_b2{tag}"], [f"_a0{tag}", f"_a2{tag}"], [f"_b1{tag}"],
-             [clamp.out], [clamp.diode], [clamp.tail]]
+             [first], [second], [clamp.tail]]
     above = [["VSSA"], [clamp.inp], [clamp.inn]]
     row = Row(items, below=below, above=above, full=[clamp.inp, clamp.inn])
     block = r.mos_block(layout, f"gen_pairs_{clamp.side}", "nfet", [row])
@@ -413,7 +551,7 @@ def draw(layout):
     # Blocks, each side from the bottom up
     left = [source_block(layout), output_block(layout)]
     lower = [nb_block(layout), bias_block(layout)]
-    middle = [load_block(layout, CLAMP_A), pair_block(layout, CLAMP_A), pnp_resistor_block(layout),
+    middle = [fold_block(layout), mirror_block(layout), pair_block(layout, CLAMP_A), pnp_resistor_block(layout),
               pair_block(layout, CLAMP_B), load_block(layout, CLAMP_B)]
     upper = [r2_source_block(layout), mim_block(layout)]
 
@@ -452,7 +590,7 @@ def draw(layout):
 
     y = stack(lower, 0.0, "right")
     stack(left, 0.0, "left")
-    y = stack(middle, y + ROOM_BAND + BLOCK_GAP, "right")
+    y = stack(middle, y, "right")
     y = stack(upper, y, "right")
     for spot in placed:
         trans = db.Trans(db.Trans.M90 if spot.mirrored else db.Trans.R0, d.nm(spot.dx), d.nm(spot.dy))

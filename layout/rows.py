@@ -98,14 +98,15 @@ class Item:
 
 class Row:
     """Units placed from the left, with the lane tracks of the S/D channel below
-    and the gate channel above, each listed from the units outward."""
+    and the gate channel above, each listed from the units outward. indent moves
+    the first unit right, so that a shorter row can share a longer one's centre."""
 
-    def __init__(self, items, below=(), above=(), full=(), room=0.0):
+    def __init__(self, items, below=(), above=(), full=(), indent=0.0):
         self.items = items
         self.below = [list(track) for track in below]
         self.above = [list(track) for track in above]
         self.full = set(full)
-        self.room = room
+        self.indent = indent
 
 
 class Block:
@@ -237,12 +238,12 @@ def mos_block(layout, name, kind, rows, far=(), through=(), local=(), width=None
     # Unit positions and the block's width
     right = 0.0
     for row in rows:
-        x = 0.0
+        x = row.indent
         row.x = []
         for item in row.items:
             row.x.append(x)
             x += item.part.width + DEVICE_GAP
-        right = max(right, x - DEVICE_GAP + row.room)
+        right = max(right, x - DEVICE_GAP)
     if width is not None:
         if width < right:
             raise RuntimeError(f"{name} needs {right:.2f} um, more than {width:.2f} um")

@@ -19,6 +19,13 @@ SWAPS = {
     "clamp pairs": "order = generator.PAIR_ORDER; order[1], order[2] = order[2], order[1]",
     "clamp loads": "order = generator.LOAD_ORDER; order[1], order[2] = order[2], order[1]",
     "R2 sources": "order = generator.R2_SOURCE_ORDER; order[2], order[3] = order[3], order[2]",
+    "clamp A folding sources": "order = generator.FOLD_ORDER; order[0] = 'F2 D  F1'",
+    "clamp A folding sources in y": "order = generator.FOLD_ORDER; order[0], order[1] = 'F1 FB F2', 'F2 D  F1'",
+    "clamp A cascodes": "order = generator.CLAMP_CASCODE_ORDER; order[1], order[2] = order[2], order[1]",
+    "clamp A mirror": "order = generator.MIRROR_ORDER; row = order[0].split(); row[0], row[1] = row[1], row[0]; "
+                      "order[0] = ' '.join(row)",
+    "clamp A mirror cascodes": "order = generator.MIRROR_ORDER; "
+                               "order[1] = order[1].replace('NO ND ND NO', 'ND NO ND NO')",
 }
 
 DRAW = """
