@@ -28,6 +28,9 @@ let vr2_v = v(xgen.vr2)
 let tail_a_v = v(xgen.taila)
 let tail_b_v = v(xgen.tailb)
 let fold_a_v = v(xgen.xcla.foldp)
+let offset_a_mv = (vr1_v - ve1_v)*1e3
+let offset_b_mv = (vr2_v - ve1_v)*1e3
 print iptat_ua iref_ua idd_ua pg_v nb_v pg2_v pc_v ve1_v ve2_v vr1_v vr2_v tail_a_v tail_b_v fold_a_v
+print offset_a_mv offset_b_mv
 .endc
 .end
