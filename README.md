@@ -78,10 +78,10 @@ From a fresh clone, these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make main` | runs the whole circuit at tt with the counter through d_cosim, and prints the counts of each conversion (`count_high_fast`, `count_low_fast`, ...), X and the temperature read from them (`x_fast`, `read_fast_c`, `x_fine`, `read_fine_c`) |
-| `make test` | runs the readout package's tests |
+| `make main` | draws the layout, compiles the counter and sets up the venv where they are missing, then runs the whole circuit at tt with the counter through d_cosim, and prints the counts of each conversion (`count_high_fast`, `count_low_fast`, ...), X and the temperature read from them (`x_fast`, `read_fast_c`, `x_fine`, `read_fine_c`) |
+| `make test` | builds the Verilator model where it is missing and runs the project's tests |
 
-`make build` draws the generator and the start-up into `build/layout/` (`make layout`), compiles the counter for the whole-circuit run (`make cosim`) and the model with the counter in Verilator (`make model`), and regenerates the fixed line into `build/line/`. `make logic` runs the counter's testbench, `make flow` takes the counter through the stock flow into `build/flow/`, `make plots` draws the datasheet's plots from a sign-off run (matplotlib, the package's plots extra), `make line` rewrites the committed `nevtik/fixed_line.py`, and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs its packages, builds, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make build` draws the generator and the start-up into `build/layout/` (`make layout`), compiles the counter for the whole-circuit run (`make cosim`) and the model with the counter in Verilator (`make model`), and regenerates the fixed line into `build/line/` when its sources change. `make logic` runs the counter's testbench, `make flow` takes the counter through the stock flow into `build/flow/`, `make plots` draws the datasheet's plots from a sign-off run (matplotlib, the package's plots extra), `make line` rewrites the committed `nevtik/fixed_line.py`, and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs its packages, first runs `make main` and `make test` in a fresh clone of the commit with an empty HOME, then builds, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Readout
 
@@ -97,7 +97,7 @@ Without `--x27` the reading uses the typical X at 27 °C. With `--x27`, the part
 | Path | Contents |
 |---|---|
 | spice/ | the four leaf cells and nevtik_analog, which connects them |
-| benches/ | the ngspice testbenches and their post-processing |
+| benches/ | the ngspice testbenches, their post-processing and the helpers of the model and whole-circuit benches (cosim.py, model_params.py) |
 | nevtik/ | the readout package, with the generated fixed line |
 | layout/ | the klayout.db script that draws the generator and the start-up (nevtik_core.py, with its devices and blocks) |
 | rtl/ | the counter, nevtik_counter.sv |
