@@ -1,6 +1,6 @@
 # Headroom ledger
 
-The first ledger below, from the landed generator, gives the voltage across each stage of the generator, the tails of the clamp pairs and the swing of VCAP in the running loop, in fast mode, at each corner. The figures come from the headroom bench with the kit's models (`signoff sim signoff/nevtik.toml headroom --corner CORNER`), which reads the least value over 80 µs to 120 µs after the start of the supply ramp, or the mean where a gate voltage is given.
+The ledger of the present generator, with its folded clamp A, is the last section. Every table before it predates the fold. The first ledger below, from the landed generator, gives the voltage across each stage of the generator, the tails of the clamp pairs and the swing of VCAP in the running loop, in fast mode, at each corner. The figures come from the headroom bench with the kit's models (`signoff sim signoff/nevtik.toml headroom --corner CORNER`), which reads the least value over 80 µs to 120 µs after the start of the supply ramp, or the mean where a gate voltage is given.
 
 | Quantity | tt, 1.8 V, 27 °C | ss, 1.62 V, -40 °C | ff, 1.98 V, 125 °C |
 |---|---|---|---|
@@ -28,17 +28,17 @@ On the landed generator tail A sat below saturation at tt (0.07 V) and at ff, 12
 
 ## After the change of clamp A
 
-Clamp A now has a pair of W/L 1 and tail A is six times NB, written as the six w=2 fingers that the layout draws (see the note on the generator tails). The headroom bench on the present netlist (`signoff sim benches/crossings.toml settling headroom --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/corners_sch`) reads:
+Clamp A now has a pair of W/L 1 and tail A is six times NB, written as the six w=2 fingers that the layout draws (see the note on the generator tails). The headroom bench on the present netlist (`signoff sim benches/crossings.toml settling headroom --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/corners_sch`) reads as below. The sf_cold column comes from `signoff sim signoff/nevtik.toml headroom --corner sf_cold --schematic` on the last commit before the fold, and shows the clamp A pair at 0.059 V.
 
-| Quantity | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| VDS of tail A | 0.172 V | 0.234 V | 0.075 V |
-| VDS of tail B | 0.161 V | 0.225 V | 0.065 V |
-| VDS of the clamp A pair | 0.432 V | 0.117 V | 0.811 V |
-| VDS of the clamp B pair | 0.541 V | 0.179 V | 1.000 V |
-| VSD of the IPTAT cascode, least over a period | 0.212 V | 0.230 V | 0.199 V |
-| VSD of the IREF cascodes | 0.509 V | 0.420 V | 0.542 V |
-| VCAP, lower and upper turn | 0.611 V, 1.341 V | 0.438 V, 1.160 V | 0.823 V, 1.460 V |
+| Quantity | tt | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|
+| VDS of tail A | 0.172 V | 0.234 V | 0.075 V | 0.256 V |
+| VDS of tail B | 0.161 V | 0.225 V | 0.065 V | 0.252 V |
+| VDS of the clamp A pair | 0.432 V | 0.117 V | 0.811 V | 0.059 V |
+| VDS of the clamp B pair | 0.541 V | 0.179 V | 1.000 V | 0.110 V |
+| VSD of the IPTAT cascode, least over a period | 0.212 V | 0.230 V | 0.199 V | 0.176 V |
+| VSD of the IREF cascodes | 0.509 V | 0.420 V | 0.542 V | 0.438 V |
+| VCAP, lower and upper turn | 0.611 V, 1.341 V | 0.438 V, 1.160 V | 0.823 V, 1.460 V | 0.391 V, 1.078 V |
 
 At the crossings (`make crossings`, schematic, the same netlist) the figures are below. The tightest are the clamp A pair at ff, 1.62 V, -40 °C with resistors and capacitors low (0.099 V, still above four thermal voltages at -40 °C), and the IPTAT cascode at 1.62 V and 125 °C, which keeps only 0.05 V (ss) to 0.08 V (ff) at the top of the VCAP ramp with resistors and capacitors low. Both tails stay below saturation at 125 °C (0.048 V to 0.085 V). Every row is met at these crossings.
 
@@ -64,3 +64,31 @@ At the crossings (`make crossings`, schematic, the same netlist) the figures are
 ## On the drawn generator
 
 The headroom deck places the four cells at its own top level, so the sign-off reaches the inner nets of the extracted generator. On the drawings (`make crossings-extracted`, which runs `signoff sim benches/crossings.toml startup dcsweep headroom --corner CROSSINGS -j 4 --out build/crossings_extracted`; its table is in the crossings note), the tails, the clamp pairs and the IREF cascodes of the extracted generator read within 0.002 V of the schematic above at every crossing. The IPTAT cascode, which the bench reads as the least over a period at the top of the VCAP ramp, differs by up to 0.062 V (ff, 1.98 V, 125 °C, resistors and capacitors low, 0.137 V against 0.199 V), lower on the drawing at some crossings and higher at others. The least figures on the drawing are the clamp A pair at ff, 1.62 V, -40 °C, resistors and capacitors low (0.099 V), the IPTAT cascode at ss, 1.62 V, 125 °C, resistors and capacitors low (0.049 V), and tail B at the same crossing (0.048 V). At tt (`signoff sim signoff/nevtik.toml headroom --corner tt`) tail A reads 0.172 V and tail B 0.161 V.
+
+## After the folded clamp A
+
+Clamp A is now a folded cascode (see the note on clamp A at cold and low supply). Its pair hangs from folding sources near VDDA, and PG is driven by pfet cascodes and a cascoded nmos mirror, so the old rows for the clamp A loads and the pair between PG and TAILA are replaced by the folding sources, the pair between its lower drain and TAILA, the mirror's output cascode (PG less its source) and the mirror's bottoms. The headroom bench (`signoff sim signoff/nevtik.toml headroom --corner tt,ss_cold,ff_hot,sf_cold --schematic`) reads:
+
+| Quantity | tt | ss_cold | ff_hot | sf_cold |
+|---|---|---|---|---|
+| VSG of the PTAT sources (VDDA - PG) | 1.196 V | 1.269 V | 1.094 V | 1.317 V |
+| VSD of a core-branch source | 0.288 V | 0.225 V | 0.377 V | 0.240 V |
+| VSD of a core-branch cascode | 0.832 V | 0.594 V | 1.111 V | 0.582 V |
+| VSD of the IPTAT source | 0.235 V | 0.185 V | 0.310 V | 0.199 V |
+| VSD of the IPTAT cascode, least over a period | 0.211 V | 0.156 V | 0.199 V | 0.177 V |
+| VSD of the R2 source | 0.285 V | 0.208 V | 0.405 V | 0.223 V |
+| VSD of the R2 cascode | 0.835 V | 0.612 V | 1.083 V | 0.601 V |
+| VSD of the R2 copy into IREF | 0.288 V | 0.210 V | 0.408 V | 0.225 V |
+| VSD of the IREF cascodes | 0.509 V | 0.418 V | 0.540 V | 0.411 V |
+| VSD of the clamp A folding sources | 0.291 V | 0.229 V | 0.351 V | 0.246 V |
+| VDS of the clamp A pair | 1.334 V | 1.153 V | 1.551 V | 1.111 V |
+| VDS of the clamp A mirror's output cascode | 0.365 V | 0.170 V | 0.578 V | 0.107 V |
+| VDS of the clamp A mirror's bottoms | 0.239 V | 0.181 V | 0.307 V | 0.196 V |
+| VSG of the clamp B loads | 1.074 V | 1.180 V | 0.896 V | 1.219 V |
+| VDS of the clamp B pair (PG2 - TAILB) | 0.541 V | 0.179 V | 1.000 V | 0.113 V |
+| VE1 | 0.679 V | 0.800 V | 0.491 V | 0.797 V |
+| VDS of tail A | 0.174 V | 0.236 V | 0.075 V | 0.261 V |
+| VDS of tail B | 0.161 V | 0.225 V | 0.065 V | 0.249 V |
+| VCAP, lower and upper turn | 0.611 V, 1.341 V | 0.438 V, 1.158 V | 0.823 V, 1.460 V | 0.388 V, 1.050 V |
+
+The clamp A pair now keeps more than 1.1 V at every corner, and the tightest node of the clamp is the mirror's output cascode at sf_cold, 0.107 V against 4 kT/q of 0.080 V at -40 °C. Tail A is still below saturation at ff_hot (0.075 V), as before. The IPTAT cascode's 0.156 V at ss_cold is one step of about 10 ns at one turn of the integrator, where the IPTAT pin overshoots the upper turn by 0.12 V. Outside that step it keeps 0.23 V, as the parent commit reads. Clamp B is unchanged, and its pair keeps 0.113 V at sf_cold. The crossings were not run again after the fold.
