@@ -117,6 +117,11 @@ The plan was reviewed before design started, by reviewers who had only the speci
      - serious
      - ``make main`` depends on the drawings, the d_cosim build and the venv as files, and ``make test`` on the Verilator model, and ``make model`` makes its own folder. The bench helpers left the readout package for benches/. CI clones the commit into an empty folder and runs both commands there with an empty HOME before it builds anything else.
      - the fresh-clone step at the start of ``.ci/run``
+   * - 28
+     - At -40 °C the uncorrected reading moved by up to 2.5 °C between 1.62 V and 1.98 V (ff, resistors and capacitors low), against at most 0.36 °C at 27 °C, where supply_step judges it. Clamp pair A kept 0.10 V to 0.12 V across its devices at 1.62 V and -40 °C.
+     - serious
+     - Clamp A is now a folded cascode, so its pair keeps more than 1.1 V at every corner (doc/notes/generator-cold-headroom.md). The project row supply_step_ends holds the supply step to 0.5 °C at -40 °C and 125 °C at every corner. On the schematic the step at -40 °C reads 0.22 °C to 0.46 °C over the four corners, against 0.89 °C to 21.8 °C before, which is still above the 0.15 °C design target. At sf_cold and 125 °C it reads 0.66 °C, as it did before the change, because the oscillator's charge per turn moves with the supply. The remedy named in doc/notes/supply-step.md, a dump level that follows the upper trip point, is not built, and the row stands in ``signoff/pending``.
+     - supply_step_ends, supply_step
    * - 29
      - The drawn core was not ready for assembly. Its pins were small met1 stubs on one stretch of the bottom edge, the supplies were single 0.4 µm trunks fed through up to 183 µm of li1, and IPTAT carried 12.8 fF of wiring.
      - moderate
@@ -142,3 +147,8 @@ The plan was reviewed before design started, by reviewers who had only the speci
      - moderate
      - No wire crosses a resistor body. The fill keep-out is drawn on met4 and met5 over the matched devices. The kit's keep-out layers for diffusion, poly and met2 stop Magic from extracting devices or break its wide-metal rule, and the met1 one removes about 240 fF from the extracted wiring, so those are not drawn (doc/notes/layout.md).
      - nevtik_core DRC
+   * - 34
+     - At sf, 1.62 V and -40 °C, which no run had tried, PG must sit at 0.33 V, clamp pair A kept 0.064 V across its devices and VR1 sat 3.7 mV to 5.8 mV below VE1. The error after the one-point correction was 13.7 °C there against 3 °C.
+     - fatal
+     - The lock adds the corner sf_cold, and a project row holds accuracy there, because the locked row names three corners. Clamp A is a folded cascode: pfet sources near VDDA feed the pair's drains, pfet cascodes fold the current into a wide-swing cascoded nmos mirror whose output is PG, and a fold kick starts its bias. VR1 - VE1 is within 0.01 mV at the four corners, loop A keeps at least 65.8°, and the supply current grows from 7.44 µA to 8.42 µA. On the schematic the worst of 30 mismatch seeds at sf_cold is 1.03 °C, where 8 seeds of the old clamp read 20.8 °C to 22.8 °C. The crossing grid with sf and fs was not run again on the folded clamp.
+     - accuracy, accuracy_sf_cold, function_corners and every other row at sf_cold, doc/notes/mismatch.md
