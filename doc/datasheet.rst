@@ -134,7 +134,7 @@ Operating conditions
      - 1 kΩ
      -
 
-The sign-off corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low).
+The sign-off corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low) and sf_cold (slow nfet and fast pfet, 1.62 V, -40 °C, resistors and capacitors low), where clamp A has the least headroom.
 
 Operation
 ---------
@@ -239,99 +239,83 @@ Modes and timing
 
 The time from the release of rst_n to the first valid reading, with start raised at once in fast mode, is 202.8 µs at tt, 230.1 µs at ss_cold and 169.4 µs at ff_hot. It is the hold-off of 120 µs, the wait for the first edge of osc and four periods.
 
-The counts, conversion times and the time to the first reading come from the main bench, which runs the whole macro as transistors (generator and start-up extracted, integrator and trigger schematic) with the counter in Icarus through ngspice's d_cosim: ``signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot -j 2``. In that bench the supply ramps to VDDA in 10 µs through 10 Ω, rst_n is released 0.1 µs after the ramp starts, start is raised in fast mode at once, and each later conversion (a settled fast one, then a fine one) is requested when done rises. SEL is driven with 2 ns edges through 1 kΩ.
+The counts, conversion times and the time to the first reading above were taken on the generator before clamp A was folded, at three corners, and were not taken again. They come from the main bench, which runs the whole macro as transistors (generator and start-up extracted, integrator and trigger schematic) with the counter in Icarus through ngspice's d_cosim: ``signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot -j 2``. In that bench the supply ramps to VDDA in 10 µs through 10 Ω, rst_n is released 0.1 µs after the ramp starts, start is raised in fast mode at once, and each later conversion (a settled fast one, then a fine one) is requested when done rises. SEL is driven with 2 ns edges through 1 kΩ.
 
 Electrical characteristics
 --------------------------
 
-Each cell gives tt / ss_cold / ff_hot where the row is judged at all three corners. Schematic figures simulate every cell from its SPICE netlist with junction areas and estimated wire loads. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. Schematic and extracted figures of the first eight rows come from ``signoff sim signoff/nevtik.toml linearity current --corner tt --schematic``, ``signoff sim signoff/nevtik.toml accuracy supply startup dcsweep stability main --corner tt,ss_cold,ff_hot --schematic`` and ``signoff run signoff/nevtik.toml``, made before the counter was added to the main bench.
+Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all four corners. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. All figures come from one ``signoff run signoff/nevtik.toml``, made by ``.ci/run`` on a clean clone of commit 1b94f9b, the first with the folded clamp A. The model figures at ss_cold and sf_cold are not valid: the model bench's DC sweep of the generator lands in a second, lower-current operating point of the folded clamp, which the running circuit does not reach from power-up, and the rows stand in ``signoff/pending`` until the generator is mended.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 16 16 16
+   :widths: 34 18 24 24
 
    * - Quantity
      - Limit
-     - Schematic
      - Extracted
      - Model
    * - Nonlinearity of X against its best-fit line, -40 °C to 125 °C, tt
      - ±1.5 °C
-     - 0.155 °C
-     - 0.166 °C
+     - 0.132 °C
      -
    * - Error after the 27 °C correction, worst of 8 mismatch samples
      - ±3 °C
-     - 1.17 / 1.32 / 1.03 °C
-     - 1.13 / 1.49 / 1.01 °C
+     - 1.73 / 1.87 / 1.60 / 1.67 °C
      -
    * - Shift for a 1.62 V to 1.98 V supply step at 27 °C
      - 0.5 °C
-     - 0.16 / 0.14 / 0.20 °C
-     - 0.22 / 0.19 / 0.25 °C
+     - 0.27 / 0.23 / 0.33 / 0.53 °C (missed at sf_cold)
+     -
+   * - The same step at -40 °C and at 125 °C
+     - 0.5 °C
+     - 0.30 / 0.25 / 0.36 / 0.47 °C and 0.45 / 0.39 / 0.47 / 0.68 °C (missed at sf_cold, 125 °C)
      -
    * - VDDA current at 27 °C and 1.8 V, tt
      - 30 µA
-     - 7.44 µA
-     - 7.44 µA
+     - 8.42 µA
      -
    * - Start-up, first accepted high-to-low turn of OSC after a 10 µs ramp
      - 50 µs
-     - 20.1 / 28.7 / 15.8 µs
-     - 20.0 / 28.6 / 15.7 µs
+     - 19.6 / 20.7 / 17.4 / 18.8 µs
      -
    * - Least core current in the DC sweep, 1.62 V to 1.98 V
      - at least 0.1 µA
-     - 0.265 / 0.285 / 0.210 µA
-     - 0.265 / 0.285 / 0.210 µA
+     - 0.265 / 0.234 / 0.210 / 0.304 µA
      -
    * - Worst phase margin of the generator's two loops
      - at least 45°
-     - 58.7 / 58.9 / 61.0°
-     - 58.7 / 58.9 / 61.0° (generator on its schematic)
-     -
-   * - Reading at the corner's own temperature from the OSC waveform, no correction
-     - 1 °C at tt, 10 °C elsewhere
-     - 0.002 / 1.18 / 0.17 °C
-     - 0.09 / 1.19 / 0.32 °C
+     - 67.9 / 65.8 / 61.0 / 68.1° (generator on its schematic)
      -
    * - Reading at the corner's own temperature from the counter's counts, no correction
      - 1 °C at tt, 10 °C elsewhere
-     - 0.023 / 1.128 / 0.170 °C
-     - 0.096 / 1.137 / 0.427 °C
+     - 0.071 / 0.210 / 0.209 / 0.500 °C
      -
    * - X over the counter's first window after power-up against a settled window
      - 0.1 °C
-     - 0.0001 / 0.0011 / 0.0011 °C
-     - 0.0001 / 0.0002 / 0.0006 °C
+     - 0.0013 / 0.0073 / 0.0032 / 0.0022 °C
      -
    * - Largest difference between the counter's counts and the counts from the OSC crossings, per OSC edge
      - 1 count
-     - 0 / 0 / 0
-     - 0 / 0 / 0
+     - 0 / 0 / 0 / 0
      -
    * - Fast mode resolution and conversion time
      - 0.25 °C, 150 µs
      -
-     -
-     - 0.085 / 0.047 / 0.180 °C, 96.2 / 135.8 / 59.1 µs
+     - 0.078 / 0.047 / 0.192 / 0.041 °C, 96.0 / 175.6 / 58.9 / 122.0 µs (time missed at ss_cold)
    * - Fine mode resolution and conversion time
      - 0.05 °C, 2 ms
      -
-     -
-     - 0.0128 / 0.0095 / 0.0262 °C, 1151 / 1353 / 669 µs
+     - 0.0125 / 0.0093 / 0.0257 / 0.0074 °C, 1149 / 1762 / 667 / 1188 µs
    * - Model X against the transistors' X, worse of both modes
      - 0.001
      -
-     -
-     - 1.2e-4 / 0.9e-4 / 1.9e-4
+     - 6.0e-5 / 0.0135 / 2.7e-4 / 0.229 (missed at ss_cold and sf_cold)
    * - Counter power at 100 MHz from the digital supply, typical library corner (1.8 V, 25 °C), routed layout (``make flow``), converting with OpenSTA's default activity, and idle with the gated clock still
-     -
      -
      -
      - 1.12 mW converting, 155 µW idle (logic)
 
-The reading from the counts, the first-conversion row and the count row come from the main bench with the counter, ``signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot -j 2`` (extracted) and the same command with ``--schematic``. The reading takes X from the counts of the settled fast conversion and of the fine conversion and reports the worse of the two modes.
+The reading from the counts, the first-conversion row and the count row come from the main bench with the counter. The reading takes X from the counts of the settled fast conversion and of the fine conversion and reports the worse of the two modes.
 
 Plots
 -----

@@ -37,38 +37,37 @@ The counter's ports, its sequence and the readout are in the datasheet, doc/data
 
 ## Results
 
-The figures come from runs of the present netlists, drawings, model and logic at the corners tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low):
+The figures below come from one `signoff run signoff/nevtik.toml` of the present netlists, drawings, model and logic, made by `.ci/run` on a clean clone of the commit that drew the folded clamp A (1b94f9b). It simulates the generator and the start-up from their drawn layouts with extracted capacitance (signoff/nevtik_core.toml judges their DRC, LVS and no_zero_state, SIGNOFF PASS in the same run). The integrator and the trigger are not drawn yet, so they stay on their schematics and the sign-off's table marks the rows "met on the schematic". The stability bench breaks the loops inside the generator, so it simulates the generator's schematic. The model rows run the real-number oscillator model with the counter in Verilator on block simulations of the same view (doc/notes/model.md), and the logic rows the counter's Icarus testbench and its stock OpenROAD flow on sky130hd (doc/notes/counter.md, doc/notes/flow.md).
 
-- Schematic: every cell from its SPICE netlist, with junction areas, by `signoff sim signoff/nevtik.toml linearity current --corner tt --schematic` and `signoff sim signoff/nevtik.toml accuracy supply startup dcsweep stability main --corner tt,ss_cold,ff_hot --schematic`.
-- Extracted: `signoff run signoff/nevtik.toml`, which simulates the generator and the start-up from their drawn layouts with extracted capacitance (signoff/nevtik_core.toml judges their DRC, LVS and no_zero_state). The integrator and the trigger are not drawn yet, so they stay on their schematics in this run too, and the sign-off's table marks the rows "met on the schematic". The stability bench breaks the loops inside the generator, so it simulates the generator's schematic in both runs (doc/notes/layout.md).
-- Model: `signoff sim signoff/nevtik.toml model agreement --corner tt,ss_cold,ff_hot -j 2`, which makes its block simulations in the extracted view above and then runs the real-number oscillator model with the counter in Verilator (doc/notes/model.md).
-- Logic: `signoff sim signoff/nevtik.toml logic flow`, the counter's Icarus testbench and its stock OpenROAD flow on sky130hd (doc/notes/counter.md, doc/notes/flow.md).
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low) and sf_cold (sf, 1.62 V, -40 °C, resistors and capacitors low). Each cell gives tt / ss_cold / ff_hot / sf_cold where the row holds at all four. Rows that are not met stand in `signoff/pending`, which CI prints, and the sign-off's verdict is SIGNOFF OPEN while they do.
 
-The first seven rows were taken before the counter joined the main bench, whose reading then came from the OSC waveform. The main bench now reads the counter's counts, and its rows give those readings. Rows that are not met or not built yet stand in `signoff/pending`, which CI prints. Each cell gives tt / ss_cold / ff_hot where the row holds at all three.
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Nonlinearity of X, -40 °C to 125 °C, tt | ±1.5 °C (stretch ±0.5 °C) | 0.132 °C | met |
+| Error after the 27 °C correction, worst of 8 mismatch samples | ±3 °C | 1.73 / 1.87 / 1.60 / 1.67 °C | met (sf_cold by the project row accuracy_sf_cold) |
+| Shift for a 1.62 V to 1.98 V supply step at 27 °C | 0.5 °C | 0.27 / 0.23 / 0.33 / 0.53 °C | missed at sf_cold, pending |
+| The same step at -40 °C (project row) | 0.5 °C | 0.30 / 0.25 / 0.36 / 0.47 °C | met |
+| The same step at 125 °C (project row) | 0.5 °C | 0.45 / 0.39 / 0.47 / 0.68 °C | missed at sf_cold, pending |
+| Supply current at 27 °C and 1.8 V, tt | 30 µA (stretch 10 µA) | 8.42 µA | met |
+| Start-up, first confirmed high-to-low turn of OSC | 50 µs | 19.6 / 20.7 / 17.4 / 18.8 µs | met |
+| Least core current in the DC sweep, 1.62 V to 1.98 V | at least 0.1 µA | 0.265 / 0.234 / 0.210 / 0.304 µA | met |
+| Worst phase margin of the generator's two loops | at least 45° | 67.9 / 65.8 / 61.0 / 68.1° | met |
+| Reading from the counter's counts at the corner's own temperature, no correction | 1 °C at tt, 10 °C elsewhere | 0.071 / 0.210 / 0.209 / 0.500 °C | met |
+| X over the counter's first window after power-up against a settled window (project row) | 0.1 °C | 0.0013 / 0.0073 / 0.0032 / 0.0022 °C | met |
+| Counter's counts against the counts from the OSC crossings, per edge (project row) | 1 count | 0 / 0 / 0 / 0 | met |
+| Fast mode resolution, worst σ of 64 readings over a 0.05 °C grid (model) | 0.25 °C | 0.078 / 0.047 / 0.192 / 0.041 °C | met, on the model's parameters below |
+| Fast mode conversion time, with a change of mode (model) | 150 µs | 96.0 / 175.6 / 58.9 / 122.0 µs | missed at ss_cold, pending |
+| Fine mode resolution (model) | 0.05 °C | 0.0125 / 0.0093 / 0.0257 / 0.0074 °C | met, on the model's parameters below |
+| Fine mode conversion time, with a change of mode (model) | 2 ms | 1149 / 1762 / 667 / 1188 µs | met |
+| Model X against the transistors' X, worse of both modes | 0.001 | 6.0e-5 / 0.0135 / 2.7e-4 / 0.229 | missed at ss_cold and sf_cold, pending |
+| Counter testbench failures | 0 | 0 | met |
+| Counter routing violations, worst setup and hold slack at the slow and fast corners with 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 1.651 ns, 0.105 ns | met |
 
-| Row | Limit | Schematic | Extracted | Model or logic |
-|---|---|---|---|---|
-| Nonlinearity of X, -40 °C to 125 °C, tt | ±1.5 °C (stretch ±0.5 °C) | 0.155 °C | 0.166 °C | |
-| Error after the 27 °C correction, worst of 8 mismatch samples | ±3 °C | 1.17 / 1.32 / 1.03 °C | 1.13 / 1.49 / 1.01 °C | |
-| Shift for a 1.62 V to 1.98 V supply step at 27 °C | 0.5 °C | 0.16 / 0.14 / 0.20 °C | 0.22 / 0.19 / 0.25 °C | |
-| Supply current at 27 °C and 1.8 V, tt | 30 µA (stretch 10 µA) | 7.44 µA | 7.44 µA | |
-| Start-up, first confirmed high-to-low turn of OSC | 50 µs | 20.1 / 28.7 / 15.8 µs | 20.0 / 28.6 / 15.7 µs | |
-| Least core current in the DC sweep, 1.62 V to 1.98 V | at least 0.1 µA | 0.265 / 0.285 / 0.210 µA | 0.265 / 0.285 / 0.210 µA | |
-| Worst phase margin of the generator's two loops | at least 45° | 58.7 / 58.9 / 61.0° | 58.7 / 58.9 / 61.0° (generator on the schematic) | |
-| Reading from the counter's counts at the corner's own temperature, no correction | 1 °C at tt, 10 °C elsewhere | 0.023 / 1.128 / 0.170 °C | 0.096 / 1.137 / 0.427 °C | |
-| X over the counter's first window after power-up against a settled window (project row) | 0.1 °C | 0.0001 / 0.0011 / 0.0011 °C | 0.0001 / 0.0002 / 0.0006 °C | |
-| Counter's counts against the counts from the OSC crossings, per edge (project row) | 1 count | 0 / 0 / 0 | 0 / 0 / 0 | |
-| Fast mode resolution, worst σ of 64 readings over a 0.05 °C grid | 0.25 °C | | | 0.085 / 0.047 / 0.180 °C |
-| Fast mode conversion time, with a change of mode | 150 µs | | | 96.2 / 135.8 / 59.1 µs |
-| Fine mode resolution | 0.05 °C | | | 0.0128 / 0.0095 / 0.0262 °C |
-| Fine mode conversion time, with a change of mode | 2 ms | | | 1151 / 1353 / 669 µs |
-| Model X against the transistors' X, worse of both modes | 0.001 | | | 1.2e-4 / 0.9e-4 / 1.9e-4 |
-| Counter testbench failures | 0 | | | 0 |
-| Counter routing violations, worst setup and hold slack at the slow and fast corners with 5% derate | 0, ≥ 0 ns, ≥ 0 ns | | | 0 violations, 1.651 ns, 0.105 ns |
+The model rows at ss_cold and sf_cold rest on wrong currents. With the folded clamp A, the model bench's DC sweep of the generator over temperature lands in a second, lower-current operating point (IPTAT 0.234 µA at -40.5 °C against 0.362 µA at -40 °C at ss_cold), which the transient benches never reach from power-up. Until that point is removed from the generator, the model's figures at those corners do not describe the circuit. The supply step at sf_cold comes from the oscillator's charge per turn, which moves X with the supply, and the clamp's own supply error had cancelled it before the fold (doc/notes/generator-cold-headroom.md, doc/notes/supply-step.md).
 
-The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.016e-3 per °C and X at 27 °C of 0.96483 (fast) and 0.96539 (fine). The schematic writes both clamp tails as the fingers that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md). The operating-point bench coreop (`signoff sim signoff/nevtik.toml coreop`, with and without `--schematic`) finds IPTAT of the schematic and of the drawing within 0.04% and the core current within 0.03% at the three corners.
+The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.0196e-3 per °C and X at 27 °C of 0.96607 (fast) and 0.96663 (fine). The schematic writes every unit as the device that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md).
 
-Beyond the sign-off corners, `make crossings` runs the blocks' short benches on the schematic at the 16 crossings of the ranges, `make crossings-extracted` runs startup, dcsweep and headroom on the drawn cells there, and `make mismatch` runs the accuracy row over 100 seeds at tt and 30 at each other corner. Their records are in doc/notes (crossings.md, headroom.md, mismatch.md, settling.md), and every row is met in them; the whole-circuit reading at the crossings is held to the 10 °C row, as the 1 °C row is the typical corner's. The crossing records predate the counter in the main bench.
+Beyond the sign-off corners, `make crossings` runs the blocks' short benches on the schematic at the 32 crossings of the ranges (ss, ff, sf and fs) and the accuracy bench at the eight 1.62 V, -40 °C crossings, `make crossings-extracted` runs startup, dcsweep and headroom on the drawn cells there, and `make mismatch` runs the accuracy row over 100 seeds at tt and 30 at each other corner. Their records are in doc/notes (crossings.md, headroom.md, mismatch.md, settling.md). Only the sf_cold part of the mismatch record is of the folded clamp A. The crossing records and the other mismatch corners predate it and were not run again.
 
 ## Set-up
 

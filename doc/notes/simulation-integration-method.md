@@ -13,3 +13,7 @@ The accuracy row runs eight mismatch samples at four corners, five temperatures 
 | 100 ns | 56 s | 0.2488 °C | 77 s | 0.3457 °C | 4e-5 |
 
 At 50 ns every X moves by at most 2e-5 (0.007 °C) and the row's figure by at most 0.003 °C, a thousandth of its limit. At 100 ns the fast-mode figure moved by 0.011 °C, so the ceiling stays at 50 ns. The times were taken with other simulations sharing the machine. The fixed line comes from the linearity deck, so it is regenerated with the same ceiling.
+
+## CI time with four corners
+
+`.ci/run` on a clean clone of 1b94f9b with an empty HOME took 2,562 s (42.7 minutes) on 8 cores, over the 30 minutes that CI must keep: 3.7 minutes for the fresh-clone `make main` and `make test`, about 4 minutes to build and test, and 2,561 s for the two sign-off runs side by side. The nevtik run spent 1,851 s on its rows and 358 s on its faults. The project row accuracy_sf_cold runs its 8 samples after every other row, at about 3 minutes each on the extracted generator, and its samples started only when the locked rows were done, so that row and the faults' model runs set the end. A helper's simulations shared the machine for the first minutes of the run. The CPU time was not measured.
