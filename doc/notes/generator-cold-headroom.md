@@ -48,3 +48,5 @@ The dcsweep bench's sweep down reads 0.28 µA at ss_cold and 0.43 µA at sf_cold
 ## Open after the first sign-off run
 
 The first `signoff run signoff/nevtik.toml` with the folded clamp A (`.ci/run` on a clean clone of 1b94f9b) met every transistor row at the four corners except the supply step at sf_cold (0.528 °C at 27 °C and 0.681 °C at 125 °C, extracted). It also showed a second operating point. The model bench sweeps the generator alone over temperature with `dc temp`, and at ss_cold that sweep jumps between IPTAT of 0.350, 0.234 and 0.362 µA at -41, -40.5 and -40 °C, and at sf_cold it reads 0.304 µA at -40 °C against 0.399 µA in the running loop. The model then runs on currents that the circuit does not have, and reads fast_time 175.6 µs at ss_cold and x_error 0.229 at sf_cold. The transient benches (startup, accuracy, main) start in the running state at every corner, and the dcsweep bench's down sweep at ss_cold (0.28 µA against 0.35 µA up) is likely the same point. Whether that point is stable in a transient, and which node holds it (the fold bias FOLDGATE, the kick or the mirror's cascode bias), was not traced. Those three rows and the planted fault that rests on fast_time stand in signoff/pending.
+
+A scratch copy of the model bench that solved each temperature from its own `op` instead of the sweep (`signoff sim signoff/nevtik.toml model agreement --corner ss_cold,sf_cold,tt,ff_hot`, stopped after the generator step) found the same lower solution: 0.234 µA and 0.236 µA at -40.5 °C and -39 °C at ss_cold against 0.351 µA at -40 °C, and 0.305 µA to 0.308 µA from -40.5 °C to -39 °C at sf_cold. So it is a second DC solution of the generator with its pins held, not an artefact of the sweep, and the change was not kept. At tt and ff_hot every point gave the running state.
