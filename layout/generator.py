@@ -295,6 +295,20 @@ CLAMP_A = Clamp("a", "VE1", "VR1", "TAILA", PAIR_A, ("FOLDP", "FOLDN"))
 CLAMP_B = Clamp("b", "VE1", "VR2", "TAILB", PAIR_B, ("PG2", "DIODE_B"))
 
 
+def staged_items(order, unit, dummy_net, place):
+    """Items in order, D a dummy shorted to dummy_net, the k-th use of any other group placed as stage k."""
+    seen = {}
+    items = []
+    for group in order:
+        if group == "D":
+            items.append(Item("D", unit, dummy_net, r.alternate(dummy_net, dummy_net, unit)))
+            continue
+        stage = seen.get(group, 0)
+        seen[group] = stage + 1
+        items.append(place(group, stage))
+    return items
+
+
 def load_block(layout, clamp):
     """Load units ML1 ML2 ML2 ML1, the two series devices of each unit apart."""
     load = r.unit(layout, "gen_load_device", **LOAD)
@@ -305,16 +319,11 @@ def load_block(layout, clamp):
         ("ML1", 0): ("VDDA", first), ("ML2", 0): ("VDDA", second),
         ("ML2", 1): (second, diode), ("ML1", 1): (first, out),
     }
-    seen = {}
-    items = []
-    for group in LOAD_ORDER:
-        if group == "D":
-            items.append(Item("D", load, "VDDA", r.alternate("VDDA", "VDDA", load)))
-            continue
-        stage = seen.get(group, 0)
-        seen[group] = stage + 1
+    def place(group, stage):
         outer, inner = columns[(group, stage)]
-        items.append(Item(group, load, diode, r.alternate(outer, inner, load)))
+        return Item(group, load, diode, r.alternate(outer, inner, load))
+
+    items = staged_items(LOAD_ORDER, load, "VDDA", place)
     below = [[second], [first], [diode], [out]]
     block = r.mos_block(layout, f"gen_loads_{clamp.side}", "pfet", [Row(items, below=below, above=[[diode]])])
     check(f"clamp {clamp.side.upper()} loads", block.places, ["ML1", "ML2", "D"])
@@ -332,16 +341,11 @@ def pair_block(layout, clamp):
         "2": [second] + [f"_b{index}{tag}" for index in range(3)] + [clamp.tail],
     }
     gates = {"1": clamp.inp, "2": clamp.inn}
-    seen = {}
-    items = []
-    for group in PAIR_ORDER:
-        if group == "D":
-            items.append(Item("D", pair, "VSSA", r.alternate("VSSA", "VSSA", pair)))
-            continue
-        stage = seen.get(group, 0)
-        seen[group] = stage + 1
+    def place(group, stage):
         chain = chains[group]
-        items.append(Item(group, pair, gates[group], r.alternate(chain[stage], chain[stage + 1], pair)))
+        return Item(group, pair, gates[group], r.alternate(chain[stage], chain[stage + 1], pair))
+
+    items = staged_items(PAIR_ORDER, pair, "VSSA", place)
     below = [[f"_b0{tag}", f"_a1{tag}", f"_b2{tag}"], [f"_a0{tag}", f"_a2{tag}"], [f"_b1{tag}"],
              [first], [second], [clamp.tail]]
     above = [["VSSA"], [clamp.inp], [clamp.inn]]
