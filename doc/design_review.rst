@@ -125,12 +125,12 @@ The plan was reviewed before design started, by reviewers who had only the speci
    * - 29
      - The drawn core was not ready for assembly. Its pins were small met1 stubs on one stretch of the bottom edge, the supplies were single 0.4 µm trunks fed through up to 183 µm of li1, and IPTAT carried 12.8 fF of wiring.
      - moderate
-     - Each cell has a VDDA ring inside a VSSA ring with every tap strapped on met1. IPTAT and IREF leave on the generator's edge that faces the integrator between VSSA shields, and PG and NB on the edge that faces the start-up, whose pins face back. IPTAT now carries 2.98 fF of wiring.
+     - Each cell has a VDDA ring inside a VSSA ring with every tap strapped on met1. IPTAT and IREF leave on the generator's edge that faces the integrator between VSSA shields, and PG and NB on the edge that faces the start-up, whose pins face back. IPTAT now carries 2.98 fF of wiring (same extraction).
      - nevtik_core DRC and LVS, the extracted rows (doc/notes/layout.md)
    * - 30
      - The generator's trunks were ordered by net name by an automatic lane packer. PG ran beside PG2 and NZ, VR2 ran between VDDA and VSSA for 218 µm, clamp A's inputs saw VDDA unequally (8.0 fF and 0.9 fF), and RZ sat about 270 µm from its Miller capacitor.
      - serious
-     - The lane packer is gone. Every lane and spine slot is listed by hand, VSSA slots separate loop A's nets from loop B's, the clamp inputs run as pairs between shields, and RZ sits beside the Miller capacitor. Extracted, PG couples 0.00 fF to PG2 and to NZ, VE1 and VR1 see 1.24 fF and 1.23 fF to VDDA, and VR2 1.39 fF.
+     - The lane packer is gone. Every lane and spine slot is listed by hand, VSSA slots separate loop A's nets from loop B's, the clamp inputs run as pairs between shields, and RZ sits beside the Miller capacitor. Extracted with the folded clamp A (``signoff extract signoff/nevtik_core.toml nevtik_generator``), PG couples 0.00 fF to PG2, VR2 and NZ, VE1 and VR1 see 1.76 fF and 1.75 fF to VDDA, VR2 1.39 fF, and loop A's own nets 3.65 fF to loop B's, all of it to TAILB where lanes cross its trunk.
      - generator_stability, supply_step_ends and the extracted rows
    * - 31
      - The pnp array had no dummy ring, its collector rail ran on two sides only, and Q1 left on a narrow strap over two Q2 units while each Q2 unit had four vias, so swapping Q1 with a Q2 unit passed DRC and LVS.
