@@ -1,52 +1,44 @@
 # Generator: clamp A at cold and low supply
 
-Clamp A is a folded cascode. Its lvt pair (four w=32 l=8 in series a side, as before) draws from the fold nodes FOLDP and FOLDN, which four PTAT source units a side feed on their own bias FOLDGATE. Pfet cascodes on PC carry the rest into PG and into a wide-swing cascoded nmos mirror whose output side is PG. VE1 drives the PG side, so PG falls when VE1 rises above VR1. PG stays the one high-impedance node, and its 37 pF of source gates set loop A's dominant pole. The fold nodes sit near VDDA - 0.25 V, so the pair keeps more than 1.1 V at every corner. A fold kick pulls FOLDGATE down while FOLDP is a threshold below VDDA, which only happens at power-up.
+Clamp A is a folded cascode. Its lvt pair (four w=32 l=8 in series a side) draws from the fold nodes FOLDP and FOLDN, which four PTAT source units a side feed on their own bias FOLDGATE. Pfet cascodes on PC carry the rest into PG and into a wide-swing cascoded nmos mirror whose output side is PG. VE1 drives the PG side, so PG falls when VE1 rises above VR1. PG stays the one high-impedance node, and its 37 pF of source gates set loop A's dominant pole. The fold nodes sit near VDDA - 0.25 V, so the pair keeps more than 1.1 V at every corner. A fold kick pulls FOLDGATE down while FOLDP is a threshold below VDDA, which only happens at power-up.
 
 ## Cause
 
-At sf, 1.62 V, -40 °C with resistors and capacitors low, PG must sit at 0.315 V, and the old pair, loaded by pfet diodes sized like the sources, kept 0.06 V above its tail. VR1 sat 5.84 mV below VE1 on the parent commit. The same bench now reads VR1 - VE1 of 0.00, 0.00, +0.01 and -0.01 mV at tt, ss_cold, ff_hot and sf_cold (`signoff sim signoff/nevtik.toml coreop --corner C --schematic`).
+At sf, 1.62 V, -40 °C with resistors and capacitors low, PG must sit at 0.315 V, and the old pair, loaded by pfet diodes sized like the sources, kept 0.06 V above its tail, so VR1 sat 5.84 mV below VE1. With the fold, VR1 - VE1 is 0.00, 0.00, +0.01 and -0.01 mV at tt, ss_cold, ff_hot and sf_cold (`signoff sim signoff/nevtik.toml coreop --corner C --schematic`).
 
-## Results
+## Cost and results
 
-Each run is `signoff sim signoff/nevtik.toml BENCH --corner C --schematic`. Before is the parent commit.
+Runs are `signoff sim signoff/nevtik.toml BENCH --corner C --schematic` unless named. Before is commit 53e6068.
 
 | Figure | Before | Now |
 |---|---|---|
 | accuracy, no mismatch, sf_cold / ss_cold (`--samples 0`) | 22.0 °C at sf_cold | 0.41 / 0.24 °C |
-| accuracy, worst of 8 samples, sf_cold / ss_cold / tt | 1.32 °C at ss_cold | 1.03 / 1.23 / 1.14 °C |
 | σ of VR1 - VE1 over 30 samples, tt / sf_cold / ss_cold / ff_hot (coreop) | 0.30 / 0.28 / 0.29 / 0.30 mV | 0.31 / 0.31 / 0.31 / 0.37 mV |
 | supply current, tt | 7.44 µA | 8.42 µA |
 | loop A margin, tt / ss_cold / ff_hot / sf_cold | 58.7 / 58.9 / 64.8 / 121° | 67.9 / 65.8 / 76.7 / 68.1° |
 | loop A DC gain, tt / sf_cold | 167 / 1.3 | 3456 / 3516 |
 | start-up, tt / ss_cold / ff_hot / sf_cold | 20.1 / 28.7 / 15.8 / 22.2 µs | 20.7 / 24.3 / 17.7 / 18.8 µs |
-| nonlinearity, tt | 0.155 °C | 0.133 °C |
 
-The sf_cold and ss_cold accuracy runs used the parent's fixed line. The tt run used the line that `make line` gave afterwards (slope 3.0197e-3 per °C, X at 27 °C 0.96607 fast and 0.96663 fine). The ff_hot accuracy was not run. Of the offset, the pair gives 0.26 mV, the folding sources about 0.12 mV (gm 0.69 of the pair's) and the mirror about 0.10 mV (gm 0.24 of the pair's), from a scratch deck of the clamp alone (60 samples, 0.1 mV gate shifts, not kept). At 125 °C tail A is in triode, the mirror carries more current and σ grows to 0.37 mV. The extra current is the fold above the tail (0.5 µA) and the two bias branches (0.25 µA each). Loop B keeps 61.0° at worst (ff_hot). The headroom ledger is in the headroom note. Its tightest clamp A node is the mirror's output cascode at sf_cold, 0.107 V against 4 kT/q of 0.080 V.
-
-Clamp B is unchanged. Its pair keeps 0.113 V at sf_cold, and its offset there is -0.76 mV against -0.10 mV at tt, which moves X by 0.05% (about 0.14 °C at -40 °C), so it was left alone.
+Of the offset, the pair gives 0.26 mV, the folding sources about 0.12 mV and the mirror about 0.10 mV (scratch deck of the clamp alone, 60 samples, not kept). The extra current is the fold above the tail (0.5 µA) and two bias branches (0.25 µA each). Loop B keeps 61.0° at worst (ff_hot). Clamp B is unchanged: at sf_cold its pair keeps 0.113 V and its offset of -0.76 mV moves X by 0.05%. The ledger is in the headroom note, and its tightest clamp A node is the mirror's output cascode at sf_cold, 0.107 V against 4 kT/q of 0.080 V. The sign-off run's figures with the drawn clamp are in the README.
 
 ## Supply step
 
-| Temperature | Before, tt / ss_cold / ff_hot / sf_cold | Now |
+| Temperature | Before, tt / ss_cold / ff_hot / sf_cold | Now (schematic) |
 |---|---|---|
 | -40 °C | 1.44 / 0.89 / 2.69 / 21.8 °C | 0.26 / 0.22 / 0.33 / 0.46 °C |
-| 27 °C (supply_step) | 0.16 / 0.14 / 0.20 / 0.17 °C | 0.24 / 0.20 / 0.30 / 0.49 °C |
+| 27 °C | 0.16 / 0.14 / 0.20 / 0.17 °C | 0.24 / 0.20 / 0.30 / 0.49 °C |
 | 125 °C | 0.39 / 0.29 / 0.41 / 0.68 °C | 0.41 / 0.35 / 0.44 / 0.66 °C |
 
-The runs are the supply bench at the four corners, with `--at temp=-40,125` for the ends. Note that the 27 °C figures grew. The generator alone moves X by +0.02% from 1.62 V to 1.98 V at sf, 27 °C, against +0.12% before (scratch deck, IPTAT and IREF held at 0.9 V and 0.7 V), and that old term had been cancelling the oscillator's charge per turn, about -0.15% of X. The same charge gives 0.66 °C at sf_cold and 125 °C before and after, over supply_step_ends, and keeps -40 °C above the 0.15 °C target. Its remedy is in the integrator, a dump level that tracks the upper trip point (see the supply-step note).
+The runs are the supply bench at the four corners, with `--at temp=-40,125` for the ends. The generator alone now moves X by +0.02% over the step at sf, 27 °C, against +0.12% before (scratch deck, IPTAT and IREF held), and that old term had cancelled the oscillator's charge per turn, about -0.15% of X. That charge gives 0.66 °C at sf_cold and 125 °C before and after, and keeps -40 °C above the 0.15 °C target. In the sign-off run on the drawn clamp, sf_cold reads 0.528 °C at 27 °C and 0.681 °C at 125 °C, over the 0.5 °C limit, and both rows stand in signoff/pending. The remedy, a dump level that tracks the upper trip point, is in the integrator (supply-step note) and is not built.
 
 ## Attempts that failed
 
-- No fold kick. One sink unit took about 35 µs to pull FOLDGATE (34 pF) down while the tail ran, the pair held both fold nodes at the tail and the core ran at four times its current. Start-up read 45.3, 56.4, 39.7 and 61.4 µs at tt, ss_cold, ff_hot and sf_cold (startup bench on a scratch copy). Fix: the fold kick.
-- Self-cascoded mirror (two units in series under four in parallel). VR1 - VE1 moved by 0.17 mV from 1.62 V to 1.98 V at ss, 125 °C, passives low (scratch operating points). Fix: the cascoded mirror, 0.02 mV.
-- Folding units of two source units in series. At high NB the tail outgrew the fold bias, and an operating point held both fold nodes at the tail with IPTAT at 4.1 µA (tt, 1.62 V, scratch deck). Fix: one unit, so the eight always exceed the six tail units.
-- Pair of twice the area. Loop A's margin fell to 40.7° at ss_cold (stability bench on a scratch copy). Fix: the present pair.
+- No fold kick. One sink unit took about 35 µs to pull FOLDGATE (34 pF) down, and start-up read 45.3, 56.4, 39.7 and 61.4 µs at tt, ss_cold, ff_hot and sf_cold (startup bench, scratch copy). Fix: the fold kick.
+- Self-cascoded mirror. VR1 - VE1 moved by 0.17 mV from 1.62 V to 1.98 V at ss, 125 °C, passives low (scratch operating points). Fix: the cascoded mirror, 0.02 mV.
+- Folding units of two source units in series. At high NB the tail outgrew the fold, and an operating point held both fold nodes at the tail with IPTAT at 4.1 µA (tt, 1.62 V, scratch). Fix: one unit, so the eight always exceed the six tail units.
+- Pair of twice the area. Loop A's margin fell to 40.7° at ss_cold (stability bench, scratch copy). Fix: the present pair.
 - Fold kick sensed on FOLDN, or with short devices. The operating point failed source stepping at 1 to 8 of 44 scratch corners. Sensing FOLDP with l=8 devices converged at all 44 and at 80 mismatch samples.
 
-The dcsweep bench's sweep down reads 0.28 µA at ss_cold and 0.43 µA at sf_cold against 0.35 µA and 0.46 µA up and from off. Run alone in a scratch deck, the same sweep down reads the up value, so a state carried over from the first sweep sets it. The row is met either way.
+## Open: a second DC solution
 
-## Open after the first sign-off run
-
-The first `signoff run signoff/nevtik.toml` with the folded clamp A (`.ci/run` on a clean clone of 1b94f9b) met every transistor row at the four corners except the supply step at sf_cold (0.528 °C at 27 °C and 0.681 °C at 125 °C, extracted). It also showed a second operating point. The model bench sweeps the generator alone over temperature with `dc temp`, and at ss_cold that sweep jumps between IPTAT of 0.350, 0.234 and 0.362 µA at -41, -40.5 and -40 °C, and at sf_cold it reads 0.304 µA at -40 °C against 0.399 µA in the running loop. The model then runs on currents that the circuit does not have, and reads fast_time 175.6 µs at ss_cold and x_error 0.229 at sf_cold. The transient benches (startup, accuracy, main) start in the running state at every corner, and the dcsweep bench's down sweep at ss_cold (0.28 µA against 0.35 µA up) is likely the same point. Whether that point is stable in a transient, and which node holds it (the fold bias FOLDGATE, the kick or the mirror's cascode bias), was not traced. Those three rows and the planted fault that rests on fast_time stand in signoff/pending.
-
-A scratch copy of the model bench that solved each temperature from its own `op` instead of the sweep (`signoff sim signoff/nevtik.toml model agreement --corner ss_cold,sf_cold,tt,ff_hot`, stopped after the generator step) found the same lower solution: 0.234 µA and 0.236 µA at -40.5 °C and -39 °C at ss_cold against 0.351 µA at -40 °C, and 0.305 µA to 0.308 µA from -40.5 °C to -39 °C at sf_cold. So it is a second DC solution of the generator with its pins held, not an artefact of the sweep, and the change was not kept. At tt and ff_hot every point gave the running state.
+The first sign-off run with the drawn clamp (`.ci/run` on a clean clone of 1b94f9b) showed a second DC solution. The model bench sweeps the generator alone over temperature with `dc temp`, and at ss_cold it reads IPTAT of 0.350, 0.234 and 0.362 µA at -41, -40.5 and -40 °C, and at sf_cold 0.304 µA at -40 °C against 0.399 µA in the running loop. The model then reads fast_time 175.6 µs at ss_cold and x_error 0.229 at sf_cold. A scratch copy that solved each temperature by its own `op` found the same lower solution (0.234 µA at -40.5 °C at ss_cold, 0.305 µA at sf_cold), so it is not an artefact of the sweep, and that change was not kept. At tt and ff_hot every point gave the running state. The transient benches (startup, accuracy, main) start in the running state at every corner, and the dcsweep bench's down sweep at ss_cold (0.28 µA against 0.35 µA up) is likely the same solution. Whether it is stable in a transient, and which node holds it (FOLDGATE, the kick or the mirror's cascode bias), was not traced. The two model rows and the planted fault that rests on fast_time stand in signoff/pending until it is removed.
