@@ -118,10 +118,28 @@ def deck_head(where, title):
 
 # Generator
 
+# The core's operating point is found one temperature at a time. At cold, Newton's method
+# does not always converge from the neighbouring point, and ngspice then falls back to a
+# transient from power-up, by default 10 us long, which ends before the start-up and the fold
+# bias have settled: an unsettled state, not a second solution
+# (doc/notes/generator-cold-headroom.md). Here that transient runs 1 ms, and the points must
+# lie on a smooth curve, which an unsettled point does not. The solver's own tolerance leaves
+# I_REF off its curve by up to 7e-5 of itself at ss_cold; the unsettled points seen were off by
+# 9e-4 and more.
+GENERATOR_OPTRAN = "optran 1 1 1 100n 1m 0"
+GENERATOR_CURVATURE = 3e-4
+# The corner's own temperature, solved again for the small-signal figures, must repeat its point
+GENERATOR_REPEAT = 1e-5
+
+
+def generator_temperatures(where):
+    count = int(round(2 * GENERATOR_SPAN_C / GENERATOR_STEP_C)) + 1
+    return where["temp"] - GENERATOR_SPAN_C + np.arange(count) * GENERATOR_STEP_C
+
+
 def generator_deck(where, pin_volts):
     vdd = where["vdd"]
-    low = where["temp"] - GENERATOR_SPAN_C
-    high = where["temp"] + GENERATOR_SPAN_C + GENERATOR_STEP_C / 2
+    temps = " ".join(f"{temp:.4f}" for temp in generator_temperatures(where))
     return deck_head(where, "Nevtik model, generator currents") + f"""
 * IPTAT is held by a source, IREF feeds the integrator's own mirror
 VSUP vdda 0 {vdd}
@@ -138,10 +156,25 @@ VCAP vcap 0 {pin_volts:.4f}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{GENERATOR_OPTRAN}
+
+* each temperature by its own operating point
+foreach celsius {temps}
+  option temp=$celsius
+  op
+  echo generator_point $celsius
+  let ptat = i(vpin)
+  let ref = i(vrefm)
+  print ptat
+  print ref
+end
+
+* the corner's own temperature for the pin's small-signal figures
+option temp={where["temp"]:.4f}
 op
 print v(iref)
+let ptat_centre = i(vpin)
+print ptat_centre
 
 * output conductance well below the loops' crossover, capacitance above it
 ac lin 1 10 10
@@ -150,31 +183,57 @@ print ptat_per_volt
 ac lin 1 1e5 1e5
 let cout = abs(imag(i(vpin))) / (2 * 3.141592653589793 * 1e5)
 print cout
-dc temp {low:.4f} {high:.4f} {GENERATOR_STEP_C}
-let ptat = i(vpin)
-let ref = i(vrefm)
-wrdata generator_temp.txt ptat ref
 .endc
 .end
 """
 
 
+def generator_points(output, where):
+    # The points the generator deck prints, in order, checked against the temperatures asked for
+    rows = []
+    pattern = re.compile(r"^generator_point (\S+)\s*\n\s*ptat\s*=\s*(\S+)\s*\n\s*ref\s*=\s*(\S+)",
+                         re.MULTILINE | re.IGNORECASE)
+    for match in pattern.finditer(output):
+        try:
+            rows.append([float(value) for value in match.groups()])
+        except ValueError:
+            raise BenchError(f"garbled generator point {match.group(0)!r}") from None
+    expected = generator_temperatures(where)
+    if output.count("generator_point") != len(expected) or len(rows) != len(expected):
+        raise BenchError(f"the generator deck printed {len(rows)} whole points, expected {len(expected)}")
+    rows = np.array(rows)
+    if np.max(np.abs(rows[:, 0] - expected)) > 1e-6:
+        raise BenchError("the generator deck's temperatures are not the ones asked for")
+    temps, i_ptat, i_ref = rows[:, 0], rows[:, 1], rows[:, 2]
+    if not (np.all(i_ptat > 0) and np.all(i_ref > 0)):
+        raise BenchError("the generator gives a current that is not positive (core off?)")
+    for name, current in (("I_PTAT", i_ptat), ("I_REF", i_ref)):
+        bend = np.abs(np.diff(current, 2)) / current[1:-1]
+        if not np.all(bend < GENERATOR_CURVATURE):
+            worst = int(np.argmax(bend)) + 1
+            raise BenchError(f"{name} at {temps[worst]:g} C is off the curve of its neighbours by "
+                             f"{bend[worst - 1]:.2e}: an operating point that has not settled")
+    return temps, i_ptat, i_ref
+
+
 def run_generator(where):
     pin_volts = where["vdd"] / 2
     output = run_spice(where, "model_generator", generator_deck(where, pin_volts))
-    temps, sweep = read_wrdata(where["dir"] / "generator_temp.txt", ["ptat", "ref"], scale="temp-sweep")
+    temps, i_ptat, i_ref = generator_points(output, where)
     result = {
         "pin_volts": pin_volts,
         "iref_volts": printed(output, "v(iref)"),
         "cout_ptat": printed(output, "cout"),
         "ptat_per_volt": printed(output, "ptat_per_volt"),
-        "i_ptat_pin": float(np.interp(where["temp"], temps, sweep["ptat"])),
+        "i_ptat_pin": float(np.interp(where["temp"], temps, i_ptat)),
         "temps": temps,
-        "i_ptat": sweep["ptat"],
-        "i_ref": sweep["ref"],
+        "i_ptat": i_ptat,
+        "i_ref": i_ref,
     }
-    if not (np.all(result["i_ptat"] > 0) and np.all(result["i_ref"] > 0)):
-        raise BenchError("the generator sweep gives a current that is not positive (core off?)")
+    centre = printed(output, "ptat_centre")
+    if not abs(centre / result["i_ptat_pin"] - 1) < GENERATOR_REPEAT:
+        raise BenchError(f"the operating point for the small-signal figures ({centre:.6e} A) is not the "
+                         f"one of the temperature points ({result['i_ptat_pin']:.6e} A)")
     return result
 
 

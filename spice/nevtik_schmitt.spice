@@ -14,7 +14,9 @@ XM5 VDDA TRIG NLOW VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 XM4 PHIGH VCAP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 TRIG VCAP PHIGH VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * M6 is two W 1 um, L 20 um devices in series. The kit's narrowest pfet bin (W 0.42 um) has a
-* negative output-conductance parameter at ss at this length, and ngspice stops there.
+* negative output-conductance parameter at ss at this length, and ngspice stops there. In the
+* sign-off's HSPICE compatibility mode the W 1 um device reads a negative one at ss too, which
+* passes because the sign-off turns the model check off.
 XM6A VSSA TRIG M6MID VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6B M6MID TRIG PHIGH VDDA sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,13 +1,17 @@
 # Model and agreement benches, and the SystemVerilog model alone
 
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import agreement
 import model
-from model_common import GRID_POINTS, MODEL_BINARY, BenchError
+from model_common import GRID_POINTS, MODEL_BINARY, BenchError, generator_points
+
+CASES = Path(__file__).parent / "cases"
+SS_COLD = {"temp": -40.0}
 
 I_PTAT = 0.5e-6
 I_REF = 0.6e-6
@@ -98,3 +102,32 @@ def test_model_alone_after_3c_joins(tmp_path):
     assert edges[after[3]] - edges[after[2]] == pytest.approx(
         expected_high if levels[after[2]] == 1 else 26e-12 * 0.6 / I_REF, rel=0.01)
     assert ratio == pytest.approx(I_PTAT / I_REF, rel=1e-5)
+
+
+def test_generator_points_read_in_order():
+    print("reading the five points of the extracted core at ss_cold")
+    temps, i_ptat, i_ref = generator_points((CASES / "generator_points_ss_cold.txt").read_text(), SS_COLD)
+    assert list(temps) == [-41.0, -40.5, -40.0, -39.5, -39.0]
+    assert i_ptat[2] == pytest.approx(3.5135266601e-07, rel=1e-12)
+    assert i_ref[0] == pytest.approx(4.6027239183e-07, rel=1e-12)
+
+
+def test_generator_points_reject_an_unsettled_point():
+    # The value is the one the old sweep's short fallback transient left at -40 C
+    print("putting back the unsettled 0.35104 uA at -40 C")
+    text = (CASES / "generator_points_ss_cold.txt").read_text()
+    with pytest.raises(BenchError, match="I_PTAT at -40 C .* not settled"):
+        generator_points(text.replace("3.5135266601e-07", "3.5104092365e-07"), SS_COLD)
+
+
+def test_generator_points_reject_missing_garbled_and_off_core():
+    text = (CASES / "generator_points_ss_cold.txt").read_text()
+    print("dropping a point, garbling one, moving one and turning the core off")
+    with pytest.raises(BenchError, match="printed 4 whole points, expected 5"):
+        generator_points(text.replace("ref = 4.6024985209e-07", ""), SS_COLD)
+    with pytest.raises(BenchError, match="garbled"):
+        generator_points(text.replace("ptat = 3.4996978906e-07", "ptat = 3.49x"), SS_COLD)
+    with pytest.raises(BenchError, match="not the ones asked for"):
+        generator_points(text, {"temp": -39.0})
+    with pytest.raises(BenchError, match="not positive"):
+        generator_points(text.replace("ptat = 3.4996978906e-07", "ptat = -1e-12"), SS_COLD)

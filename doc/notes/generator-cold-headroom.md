@@ -39,6 +39,19 @@ The runs are the supply bench at the four corners, with `--at temp=-40,125` for 
 - Pair of twice the area. Loop A's margin fell to 40.7° at ss_cold (stability bench, scratch copy). Fix: the present pair.
 - Fold kick sensed on FOLDN, or with short devices. The operating point failed source stepping at 1 to 8 of 44 scratch corners. Sensing FOLDP with l=8 devices converged at all 44 and at 80 mismatch samples.
 
-## Open: a second DC solution
+## The model bench's lower operating point
 
-The first sign-off run with the drawn clamp (`.ci/run` on a clean clone of 1b94f9b) showed a second DC solution. The model bench sweeps the generator alone over temperature with `dc temp`, and at ss_cold it reads IPTAT of 0.350, 0.234 and 0.362 µA at -41, -40.5 and -40 °C, and at sf_cold 0.304 µA at -40 °C against 0.399 µA in the running loop. The model then reads fast_time 175.6 µs at ss_cold and x_error 0.229 at sf_cold. A scratch copy that solved each temperature by its own `op` found the same lower solution (0.234 µA at -40.5 °C at ss_cold, 0.305 µA at sf_cold), so it is not an artefact of the sweep, and that change was not kept. At tt and ff_hot every point gave the running state. The transient benches (startup, accuracy, main) start in the running state at every corner, and the dcsweep bench's down sweep at ss_cold (0.28 µA against 0.35 µA up) is likely the same solution. Whether it is stable in a transient, and which node holds it (FOLDGATE, the kick or the mirror's cascode bias), was not traced. The two model rows and the planted fault that rests on fast_time stand in signoff/pending until it is removed.
+The first sign-off run with the drawn clamp (`.ci/run` on a clean clone of 1b94f9b) read fast_time 175.6 µs at ss_cold and model_agreement 0.229 at sf_cold, because the model bench's `dc temp` sweep of the generator gave IPTAT of 0.350, 0.234 and 0.362 µA at -41, -40.5 and -40 °C at ss_cold, and 0.304 µA against 0.399 µA at sf_cold. It is not a second solution of the circuit. At cold, Newton's method does not converge from the neighbouring sweep point, gmin and source stepping fail at some points, and ngspice then takes the state at the end of a transient from power-up as the operating point. That transient is 10 µs long by default, and the start-up and the fold bias (34 pF on FOLDGATE) take longer, so the point is a snapshot of the core still starting. At -40.5 °C at ss_cold the snapshot has FOLDGATE at 0.213 V against 0.351 V, VR1 14.7 mV below VE1 and VR2 84 mV below it, and a transient from that state reaches the running state (0.3507 µA) within 10 µs. A transient of 500 µs from the Newton solution at -40 °C holds it to seven digits. (Scratch decks on the extracted core at ss_cold, with the sign-off's .spiceinit, not kept.)
+
+The generator deck of the model bench now solves each temperature by its own operating point, with ngspice's fallback transient at 1 ms, and stops if a point lies off the curve of its neighbours by more than 3e-4, which the unsettled points did by 9e-4 and more. With it, the extracted core reads IPTAT 0.34997, 0.35067, 0.35135, 0.35204 and 0.35274 µA from -41 to -39 °C at ss_cold, a straight line within 1.1e-5 of itself. The runs are `signoff sim signoff/nevtik.toml BENCH --corner C` on the extracted core:
+
+| Row | Before | Now |
+|---|---|---|
+| fast_time, ss_cold / sf_cold | 175.6 / 122.0 µs | 134.7 / 75.4 µs |
+| model_agreement, ss_cold / sf_cold | 0.0135 / 0.229 | 8.1e-5 / 2.5e-4 |
+
+The dcsweep bench's sweeps meet the same fallback. In that sign-off run its ss_cold sweep fell back to the short transient at 62 points, and its least currents (0.240 µA up and 0.234 µA down, against 0.351 µA at 1.8 V) are such snapshots. They can only lower the row's least current, so the bench was left as it is, and its figure at ss_cold is a bound, not the core's current.
+
+## Pfets of W 1 µm at ss
+
+The sign-off's ngspice runs in HSPICE compatibility mode (`ngbehavior=hsa`) with the model check off. In that mode the kit's pfet bin for W 1 to 3 µm and L 8 to 20 µm gets a negative channel-length modulation parameter at ss for W 1 µm (Pclm = -0.0088), and with the check on ngspice stops there. In ngspice's own mode the same device is accepted. A one-device deck of every pfet and nfet size in the macro at tt, ss, ff, sf and fs found only these (scratch, not kept). The W 1 µm devices of that bin are the fold kick's sense device XMHS, the cascode bias diode XMPB, the start-up's pull-up chain and the trigger's M6. They were not resized in this change. Widening XMHS and XMPB alone did not make Newton's method converge at cold either, so the fallback transient above is what keeps the model bench right.
