@@ -168,6 +168,22 @@ def test_missing_figure_and_miss_set_the_exit_status(tmp_path, config):
     assert result.returncode == 0 and result.stdout.strip() == COLD
 
 
+def test_run_with_a_spice_error_gives_no_figure(tmp_path, config):
+    # The lines are those of a dcsweep run at fs_1v62_m40_rchigh, whose sweep printed after the error
+    tool = load_tool()
+    runs = tmp_path / "runs"
+    write_run(runs, "dcsweep", COLD, {"i_min_ua": 0.3})
+    write_run(runs, "dcsweep", HOT, {})
+    (runs / "spec" / "dcsweep" / HOT / "run.log").write_text(
+        "Error: Transient op failed, timestep too small\n"
+        "Error: The operating point could not be simulated successfully.\n"
+        "i_min_ua = 0.277345\n")
+    print("reading a run whose ngspice log holds an error")
+    assert tool.read_figures(runs / "spec" / "dcsweep" / HOT) == {}
+    text, misses, missing = tool.table(config, [(runs, ["dcsweep"])])
+    assert missing and HOT in missing[0]
+
+
 def test_rows_with_at_read_their_own_runs(tmp_path, config):
     tool = load_tool()
     runs = tmp_path / "runs"

@@ -29,6 +29,7 @@ PLACES = {"accuracy": {"vdd": 1.62, "temp": -40}}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 SAMPLE_RUN = re.compile(r"_sample_\d+$")
+SPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
 class TableError(Exception):
@@ -97,11 +98,16 @@ def typical_only(row, chain):
 
 def read_figures(run: Path):
     # Take every "name = number" line that the deck or its post-processing printed
+    # A run whose ngspice log holds an error gives no figures, as it gives none to signoff,
+    # even where the deck went on and printed them.
     figures = {}
     for log in ("run.log", "post.log"):
         path = run / log
         if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
+            lines = path.read_text(errors="replace").splitlines()
+            if log == "run.log" and any(SPICE_ERROR.match(line) for line in lines):
+                return {}
+            for line in lines:
                 match = FIGURE_LINE.match(line)
                 if match:
                     figures[match.group(1)] = float(match.group(2))
