@@ -193,11 +193,11 @@ The readout forms X from the counts and reads it on one fixed line:
      - Fast mode
      - Fine mode
    * - Slope S
-     - 3.0163e-3 per °C
-     - 3.0163e-3 per °C
+     - 3.0223e-3 per °C
+     - 3.0223e-3 per °C
    * - X at 27 °C (X27)
-     - 0.96483
-     - 0.96539
+     - 0.96730
+     - 0.96698
 
 Without correction, a part reads within the function rows' limits below. For the one-point correction, measure X of your part at a known 27 °C in each mode you use, and pass it as X27. Only a constant shift of X is removed, and the slope stays the typical one.
 

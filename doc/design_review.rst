@@ -70,7 +70,7 @@ The plan was reviewed before design started, by reviewers who had only the speci
    * - 12
      - The supply step at ss with resistors and capacitors low, 27 °C, read 0.44 °C against 0.5 °C. Part of it was numerical, because at ngspice's default reltol the X of single periods scatters by up to 0.5 °C.
      - serious
-     - The whole-circuit benches run at reltol 1e-4. The remaining shift, 0.36 °C in fast mode at that case (make crossings), is the charge of the IPTAT pin against a dump level that does not track the trip points. It meets the limit at every corner and crossing, so the integrator is unchanged.
+     - The whole-circuit benches run at reltol 1e-4. The remaining shift, 0.36 °C in fast mode at that case (make crossings), was the charge of the IPTAT pin against a dump level that did not track the trip points. The dump level now follows the upper trip point (finding 28).
      - supply_step at every corner, the crossing record, doc/notes/supply-step.md
    * - 13
      - The supply bench's step, SEL and step-back times were fixed in microseconds, so a fine period near 85 µs left no whole period and the bench stopped.
@@ -120,7 +120,7 @@ The plan was reviewed before design started, by reviewers who had only the speci
    * - 28
      - At -40 °C the uncorrected reading moved by up to 2.5 °C between 1.62 V and 1.98 V (ff, resistors and capacitors low), against at most 0.36 °C at 27 °C, where supply_step judges it. Clamp pair A kept 0.10 V to 0.12 V across its devices at 1.62 V and -40 °C.
      - serious
-     - Clamp A is now a folded cascode, so its pair keeps more than 1.1 V at every corner (doc/notes/generator-cold-headroom.md). The project row supply_step_ends holds the supply step to 0.5 °C at -40 °C and 125 °C at every corner. On the schematic the step at -40 °C reads 0.22 °C to 0.46 °C over the four corners, against 0.89 °C to 21.8 °C before, which is still above the 0.15 °C design target. At sf_cold and 125 °C it reads 0.66 °C, as it did before the change, because the oscillator's charge per turn moves with the supply. The remedy named in doc/notes/supply-step.md, a dump level that follows the upper trip point, is not built, and the row stands in ``signoff/pending``.
+     - Clamp A is now a folded cascode, so its pair keeps more than 1.1 V at every corner (doc/notes/generator-cold-headroom.md). The project row supply_step_ends holds the supply step to 0.5 °C at -40 °C and 125 °C at every corner. The integrator's dump level now follows the upper trip point, which removes most of the oscillator's charge per turn that moved X with the supply (doc/notes/integrator-dump-level.md). On the schematic the step reads 0.04 °C to 0.31 °C at -40 °C and 0.14 °C to 0.24 °C at 125 °C over the four corners, against 0.89 °C to 21.8 °C at -40 °C before the fold and 0.66 °C at sf_cold and 125 °C before the dump. The 0.15 °C design target is met at -40 °C except at sf_cold (0.31 °C), and at 125 °C only at sf_cold.
      - supply_step_ends, supply_step
    * - 29
      - The drawn core was not ready for assembly. Its pins were small met1 stubs on one stretch of the bottom edge, the supplies were single 0.4 µm trunks fed through up to 183 µm of li1, and IPTAT carried 12.8 fF of wiring.

@@ -20,8 +20,58 @@ XMO3 OUTMID IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 * about 1% of the charge at 125 C.
 XSP1 VCAP PHB IPTAT VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP2 PTATDUMP PH IPTAT VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Dump diode, near 1.0 V at every corner
-XDN PTATDUMP PTATDUMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Dump level
+* The IPTAT pin, and the generator's source node behind it, leave a charge per turn unless the
+* pin ends the dump where it stood at the upper turn. That turn follows VDDA at 0.6 to 0.8 V/V,
+* so the dump follows VDDA as well. XDF takes the whole I_PTAT one VSG above DGATE, in its own
+* well to keep body effect out of that VSG. Its W of 2 um sets the dump at the upper turn at tt.
+XDF VSSA DGATE PTATDUMP PTATDUMP sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Long and narrow, so that its VSG exceeds XDF's by about 0.4 V
+XDG DGATE DGATE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* DGATE bias, a quarter of I_REF
+XDS1 DGATE IREF DS1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS2 DS1 IREF DS2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS3 DS2 IREF DS3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDS4 DS3 IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* DGATE slope
+* A chain in triode on VDDA, 6 to 7 Mohm, adds current that grows with the supply, so XDG's VSG
+* grows too and the dump rises about 0.75 V/V. The I_REF copy alone made it rise 1 V/V, which
+* overshot the trip point at 125 C. The chain alone left the dump too high at sf, -40 C.
+XDR1 DGATE VDDA DR1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR2 DR1 VDDA DR2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR3 DR2 VDDA DR3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR4 DR3 VDDA DR4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR5 DR4 VDDA DR5 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR6 DR5 VDDA DR6 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR7 DR6 VDDA DR7 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR8 DR7 VDDA DR8 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR9 DR8 VDDA DR9 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR10 DR9 VDDA DR10 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR11 DR10 VDDA DR11 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR12 DR11 VDDA DR12 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR13 DR12 VDDA DR13 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR14 DR13 VDDA DR14 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR15 DR14 VDDA DR15 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR16 DR15 VDDA DR16 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR17 DR16 VDDA DR17 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR18 DR17 VDDA DR18 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR19 DR18 VDDA DR19 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR20 DR19 VDDA DR20 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR21 DR20 VDDA DR21 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR22 DR21 VDDA DR22 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR23 DR22 VDDA DR23 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR24 DR23 VDDA DR24 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR25 DR24 VDDA DR25 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR26 DR25 VDDA DR26 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR27 DR26 VDDA DR27 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR28 DR27 VDDA DR28 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR29 DR28 VDDA DR29 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR30 DR29 VDDA DR30 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR31 DR30 VDDA DR31 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR32 DR31 VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Steer the I_REF sink
 * W of 2 um lets the switch take over from the dump within the PHB edge at ss
@@ -70,6 +120,7 @@ CW3 IPTAT VSSA 2f
 CW4 IREF VSSA 2f
 CW5 SINK VSSA 2f
 CW6 PTATDUMP VSSA 1f
+CW9 DGATE VSSA 1f
 CW7 REFDUMP VSSA 1f
 CW8 SELB VSSA 1f
 

@@ -65,7 +65,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
 
 The model rows at ss_cold and sf_cold rest on wrong currents. With the folded clamp A, the model bench's DC sweep of the generator over temperature lands in a second, lower-current operating point (IPTAT 0.234 µA at -40.5 °C against 0.362 µA at -40 °C at ss_cold), which the transient benches never reach from power-up. Until that point is removed from the generator, the model's figures at those corners do not describe the circuit. The supply step at sf_cold comes from the oscillator's charge per turn, which moves X with the supply, and the clamp's own supply error had cancelled it before the fold (doc/notes/generator-cold-headroom.md, doc/notes/supply-step.md).
 
-The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.0196e-3 per °C and X at 27 °C of 0.96607 (fast) and 0.96663 (fine). The schematic writes every unit as the device that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md).
+The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.0223e-3 per °C and X at 27 °C of 0.96730 (fast) and 0.96698 (fine). The schematic writes every unit as the device that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md).
 
 Beyond the sign-off corners, `make crossings` runs the blocks' short benches on the schematic at the 32 crossings of the ranges (ss, ff, sf and fs) and the accuracy bench at the eight 1.62 V, -40 °C crossings, `make crossings-extracted` runs startup, dcsweep and headroom on the drawn cells there, and `make mismatch` runs the accuracy row over 100 seeds at tt and 30 at each other corner. Their records are in doc/notes (crossings.md, headroom.md, mismatch.md, settling.md). Only the sf_cold part of the mismatch record is of the folded clamp A. The crossing records and the other mismatch corners predate it and were not run again.
 

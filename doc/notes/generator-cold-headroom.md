@@ -29,7 +29,7 @@ Of the offset, the pair gives 0.26 mV, the folding sources about 0.12 mV and the
 | 27 °C | 0.16 / 0.14 / 0.20 / 0.17 °C | 0.24 / 0.20 / 0.30 / 0.49 °C |
 | 125 °C | 0.39 / 0.29 / 0.41 / 0.68 °C | 0.41 / 0.35 / 0.44 / 0.66 °C |
 
-The runs are the supply bench at the four corners, with `--at temp=-40,125` for the ends. The generator alone now moves X by +0.02% over the step at sf, 27 °C, against +0.12% before (scratch deck, IPTAT and IREF held), and that old term had cancelled the oscillator's charge per turn, about -0.15% of X. That charge gives 0.66 °C at sf_cold and 125 °C before and after, and keeps -40 °C above the 0.15 °C target. In the sign-off run on the drawn clamp, sf_cold reads 0.528 °C at 27 °C and 0.681 °C at 125 °C, over the 0.5 °C limit, and both rows stand in signoff/pending. The remedy, a dump level that tracks the upper trip point, is in the integrator (supply-step note) and is not built.
+The runs are the supply bench at the four corners, with `--at temp=-40,125` for the ends. The generator alone now moves X by +0.02% over the step at sf, 27 °C, against +0.12% before (scratch deck, IPTAT and IREF held), and that old term had cancelled the oscillator's charge per turn, about -0.15% of X. That charge gives 0.66 °C at sf_cold and 125 °C before and after, and keeps -40 °C above the 0.15 °C target. In the sign-off run on the drawn clamp, sf_cold read 0.528 °C at 27 °C and 0.681 °C at 125 °C, over the 0.5 °C limit. The integrator's dump level now follows the upper trip point, and sf_cold reads 0.282, 0.308 and 0.138 °C at 27, -40 and 125 °C (integrator dump note).
 
 ## Attempts that failed
 

@@ -15,3 +15,7 @@ The supply bench now reads the corner's fast period in a short first run at 1.62
 At ngspice's default reltol of 1e-3 the X of single periods scattered by up to 0.5 °C, so the whole-circuit benches now run at 1e-4. At ss with resistors and capacitors low, 27 °C, the landed netlist read 0.44 °C. On the netlist of that time the same case read 0.58 °C at reltol 1e-3 and 0.41 °C at 1e-4 (`signoff sim benches/crossings.toml supply --corner ss_1v62_m40_rclow --at temp=27 --schematic`, with the bench's former fixed times, the first at the default reltol and the second at 1e-4).
 
 `make crossings` runs the supply bench at 27 °C (the row's own temperature) at each crossing. The worst case is ss with resistors and capacitors low, at 0.36 °C in fast mode and 0.07 °C in fine mode, against 0.14 °C to 0.20 °C for the other process and passive combinations (the run of the present netlists in the crossings note). The shift is four times larger in fast mode, which points at a fixed charge per turn, and the IPTAT pin against the fixed dump level is that charge. Lower capacitors make it a larger share of the charge per phase. It meets the limit at every corner and crossing, so the integrator is unchanged, and a dump level that tracks the trip points stays the remedy if a later change takes the margin.
+
+## Dump level
+
+The supply step at sf_cold later missed the limit (0.528 °C at 27 °C and 0.681 °C at 125 °C, extracted), once clamp A's own supply error, which had cancelled part of this charge, was removed by the fold. The dump level now follows the upper trip point, and the integrator dump note gives its design and figures.
