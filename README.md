@@ -63,7 +63,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
 | Counter testbench failures | 0 | 0 | met |
 | Counter routing violations, worst setup and hold slack at the slow and fast corners with 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 1.651 ns, 0.105 ns | met |
 
-The model rows at ss_cold and sf_cold rest on wrong currents. With the folded clamp A, the model bench's DC sweep of the generator over temperature lands in a second, lower-current operating point (IPTAT 0.234 µA at -40.5 °C against 0.362 µA at -40 °C at ss_cold), which the transient benches never reach from power-up. Until that point is removed from the generator, the model's figures at those corners do not describe the circuit. The supply step at sf_cold comes from the oscillator's charge per turn, which moves X with the supply, and the clamp's own supply error had cancelled it before the fold (doc/notes/generator-cold-headroom.md, doc/notes/supply-step.md).
+The model bench solves the generator's operating point one temperature at a time. At cold, ngspice's fallback when Newton's method fails is a 10 µs transient from power-up, which ends before the core has started, so the bench runs that transient for 1 ms and stops if a point lies off the curve of its neighbours (doc/notes/generator-cold-headroom.md). The integrator's dump level follows the trigger's upper trip point, so the IPTAT pin carries almost no charge per turn that moves with the supply (doc/notes/integrator-dump-level.md).
 
 The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.0223e-3 per °C and X at 27 °C of 0.96730 (fast) and 0.96698 (fine). The schematic writes every unit as the device that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md).
 
