@@ -224,27 +224,27 @@ Modes and timing
    * - Periods per conversion (M)
      - 4
      - 16
-   * - Half clock counts of the high phase, tt, ss_cold, ff_hot
-     - 7869, 12340, 4210
-     - 110174, 144465, 55768
-   * - Conversion time from start to done, tt, ss_cold, ff_hot
-     - 87.1 µs, 124.0 µs, 54.2 µs (same mode as before)
-     - 1133 µs, 1332 µs, 691 µs (after a fast conversion)
-   * - Longest conversion time over the temperature grid, every start changing the mode, tt, ss_cold, ff_hot (model)
-     - 96.2 µs, 135.8 µs, 59.1 µs
-     - 1151 µs, 1353 µs, 669 µs
-   * - Resolution, worst σ of 64 readings over the temperature grid, tt, ss_cold, ff_hot (model)
-     - 0.085 °C, 0.047 °C, 0.180 °C
-     - 0.0128 °C, 0.0095 °C, 0.0262 °C
+   * - Half clock counts of the high phase, tt, ss_cold, ff_hot, sf_cold
+     - 7836, 12137, 4182, 6690
+     - 109843, 143062, 55508, 88116
+   * - Conversion time from start to done, tt, ss_cold, ff_hot, sf_cold
+     - 86.9 µs, 118.7 µs, 54.0 µs, 65.5 µs (same mode as before)
+     - 1131 µs, 1371 µs, 688 µs, 843 µs (after a fast conversion)
+   * - Longest conversion time over the temperature grid, every start changing the mode, tt, ss_cold, ff_hot, sf_cold (model)
+     - 95.9 µs, 134.2 µs, 58.9 µs, 75.1 µs
+     - 1148 µs, 1344 µs, 667 µs, 828 µs
+   * - Resolution, worst σ of 64 readings over the temperature grid, tt, ss_cold, ff_hot, sf_cold (model)
+     - 0.089 °C, 0.046 °C, 0.170 °C, 0.084 °C
+     - 0.0130 °C, 0.0094 °C, 0.0265 °C, 0.0139 °C
 
-The time from the release of rst_n to the first valid reading, with start raised at once in fast mode, is 202.8 µs at tt, 230.1 µs at ss_cold and 169.4 µs at ff_hot. It is the hold-off of 120 µs, the wait for the first edge of osc and four periods.
+The time from the release of rst_n to the first valid reading, with start raised at once in fast mode, is 201.4 µs at tt, 237.3 µs at ss_cold, 169.8 µs at ff_hot and 182.8 µs at sf_cold. It is the hold-off of 120 µs, the wait for the first edge of osc and four periods.
 
-The counts, conversion times and the time to the first reading above were taken on the generator before clamp A was folded, at three corners, and were not taken again. They come from the main bench, which runs the whole macro as transistors (generator and start-up extracted, integrator and trigger schematic) with the counter in Icarus through ngspice's d_cosim: ``signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot -j 2``. In that bench the supply ramps to VDDA in 10 µs through 10 Ω, rst_n is released 0.1 µs after the ramp starts, start is raised in fast mode at once, and each later conversion (a settled fast one, then a fine one) is requested when done rises. SEL is driven with 2 ns edges through 1 kΩ.
+The counts, conversion times and the time to the first reading above come from the sign-off run named under Electrical characteristics. They come from the main bench, which runs the whole macro as transistors (generator and start-up extracted, integrator and trigger schematic) with the counter in Icarus through ngspice's d_cosim: ``signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot,sf_cold``. In that bench the supply ramps to VDDA in 10 µs through 10 Ω, rst_n is released 0.1 µs after the ramp starts, start is raised in fast mode at once, and each later conversion (a settled fast one, then a fine one) is requested when done rises. SEL is driven with 2 ns edges through 1 kΩ.
 
 Electrical characteristics
 --------------------------
 
-Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all four corners. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. All figures come from one ``signoff run signoff/nevtik.toml``, made by ``.ci/run`` on a clean clone of commit 1b94f9b, the first with the folded clamp A. The model figures at ss_cold and sf_cold are not valid: the model bench's DC sweep of the generator lands in a second, lower-current operating point of the folded clamp, which the running circuit does not reach from power-up, and the rows stand in ``signoff/pending`` until the generator is mended.
+Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all four corners. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. All figures come from one ``signoff run signoff/nevtik.toml``, made by ``.ci/run`` on a clean clone of commit c40fc5e with an empty HOME. The least current of the DC sweep at ss_cold is a lower bound, because the sweep's fallback transient ended there before the core had started (doc/notes/generator-cold-headroom.md).
 
 .. list-table::
    :header-rows: 1
@@ -256,23 +256,23 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
      - Model
    * - Nonlinearity of X against its best-fit line, -40 °C to 125 °C, tt
      - ±1.5 °C
-     - 0.132 °C
+     - 0.169 °C
      -
    * - Error after the 27 °C correction, worst of 8 mismatch samples
      - ±3 °C
-     - 1.73 / 1.87 / 1.60 / 1.67 °C
+     - 1.76 / 2.08 / 1.45 / 1.87 °C
      -
    * - Shift for a 1.62 V to 1.98 V supply step at 27 °C
      - 0.5 °C
-     - 0.27 / 0.23 / 0.33 / 0.53 °C (missed at sf_cold)
+     - 0.074 / 0.079 / 0.066 / 0.282 °C
      -
    * - The same step at -40 °C and at 125 °C
      - 0.5 °C
-     - 0.30 / 0.25 / 0.36 / 0.47 °C and 0.45 / 0.39 / 0.47 / 0.68 °C (missed at sf_cold, 125 °C)
+     - 0.062 / 0.052 / 0.121 / 0.308 °C and 0.248 / 0.245 / 0.293 / 0.138 °C
      -
    * - VDDA current at 27 °C and 1.8 V, tt
      - 30 µA
-     - 8.42 µA
+     - 8.61 µA
      -
    * - Start-up, first accepted high-to-low turn of OSC after a 10 µs ramp
      - 50 µs
@@ -280,7 +280,7 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
      -
    * - Least core current in the DC sweep, 1.62 V to 1.98 V
      - at least 0.1 µA
-     - 0.265 / 0.234 / 0.210 / 0.304 µA
+     - 0.263 / 0.240 / 0.210 / 0.304 µA
      -
    * - Worst phase margin of the generator's two loops
      - at least 45°
@@ -288,11 +288,11 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
      -
    * - Reading at the corner's own temperature from the counter's counts, no correction
      - 1 °C at tt, 10 °C elsewhere
-     - 0.071 / 0.210 / 0.209 / 0.500 °C
+     - 0.039 / 0.231 / 0.322 / 0.367 °C
      -
    * - X over the counter's first window after power-up against a settled window
      - 0.1 °C
-     - 0.0013 / 0.0073 / 0.0032 / 0.0022 °C
+     - 0.0015 / 0.0012 / 0.0045 / 0.0010 °C
      -
    * - Largest difference between the counter's counts and the counts from the OSC crossings, per OSC edge
      - 1 count
@@ -301,15 +301,15 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
    * - Fast mode resolution and conversion time
      - 0.25 °C, 150 µs
      -
-     - 0.078 / 0.047 / 0.192 / 0.041 °C, 96.0 / 175.6 / 58.9 / 122.0 µs (time missed at ss_cold)
+     - 0.089 / 0.046 / 0.170 / 0.084 °C, 95.9 / 134.2 / 58.9 / 75.1 µs
    * - Fine mode resolution and conversion time
      - 0.05 °C, 2 ms
      -
-     - 0.0125 / 0.0093 / 0.0257 / 0.0074 °C, 1149 / 1762 / 667 / 1188 µs
+     - 0.0130 / 0.0094 / 0.0265 / 0.0139 °C, 1148 / 1344 / 667 / 828 µs
    * - Model X against the transistors' X, worse of both modes
      - 0.001
      -
-     - 6.0e-5 / 0.0135 / 2.7e-4 / 0.229 (missed at ss_cold and sf_cold)
+     - 3.7e-5 / 1.2e-4 / 8.6e-5 / 2.1e-4
    * - Counter power at 100 MHz from the digital supply, typical library corner (1.8 V, 25 °C), routed layout (``make flow``), converting with OpenSTA's default activity, and idle with the gated clock still
      -
      -
@@ -345,9 +345,11 @@ tools/plots.py makes these plots from the run folders of ``signoff sim`` or ``si
 Limits of this datasheet
 ------------------------
 
-Every row of the specification is met at the three sign-off corners. The following are stated plainly because they bound what the figures cover:
+Every row of the specification is met at the four sign-off corners. The following are stated plainly because they bound what the figures cover:
 
 - The integrator and the trigger are not drawn. Their figures come from their schematics with estimated wire loads, in every column called extracted.
 - The counter is timed with the kit's Liberty at the slow corner (ss, 1.60 V, -40 °C) and the fast corner (ff, 1.95 V, -40 °C). The kit has no sky130_fd_sc_hd Liberty above 100 °C, so its timing at 125 °C is not covered.
 - The resolution rows rest on a thermal jitter estimated from .noise of the trigger. It leaves out the current noise integrated on C, the generator's noise and flicker noise, and a much smaller jitter would let lock-in of the period to the clock show more (doc/notes/model.md).
 - The counter's power comes from OpenSTA's activity assumptions, not from a simulated activity file (doc/notes/flow.md).
+- The plots were drawn before clamp A was folded and before the integrator's dump followed the trip point, and were not drawn again.
+- The crossings of the ranges beyond the sign-off corners are recorded for the drawn generator and start-up only, and the long mismatch record predates the present design (doc/notes/crossings.md, doc/notes/mismatch.md).

@@ -6,7 +6,7 @@ You make the record with `make crossings`. It runs `signoff sim benches/crossing
 
 A row that the specification states at tt alone (function_typical, 1 °C) is listed as not judged at the crossings, where the 10 °C row function_corners holds the same figure. signoff sim applies every row to every corner that `--corner` names, so its own table (spec/table.md in each run folder) marks function_typical missed wherever a crossing reads more than 1 °C off, and exits 1. `make crossings` then exits 1 too and says so in its last lines, as it does when table.md finds a crossing row missed or a figure missing.
 
-The schematic tables below predate the sf and fs crossings and the accuracy run. They are the run of the 16 ss and ff crossings by the first command above, when the supply bench ran at 27 °C alone (14.7 minutes on 4 jobs), on the present netlists, after the clamp tails were written as their drawn fingers (see the note on the generator tails). The run of all 32 crossings has not been made yet.
+The schematic tables below predate the sf and fs crossings and the accuracy run. They are the run of the 16 ss and ff crossings by the first command above, when the supply bench ran at 27 °C alone (14.7 minutes on 4 jobs), on the present netlists, after the clamp tails were written as their drawn fingers (see the note on the generator tails). They also predate the folded clamp A and the integrator's dump that follows the trip point, so they are not of the present schematics. `make crossings` has not been run on all 32 crossings, nor its accuracy part: about 7 CPU-hours by the times above (4.4 for the short benches with the supply bench at three temperatures, 2.6 for the accuracy part) did not fit beside the sign-off runs of this change. Until it is, the schematic crossings of the present design are not recorded, and the only crossing record of the present generator and start-up is the extracted run below.
 
 ## Rows at the crossings
 
@@ -26,52 +26,125 @@ The oscillator block bench, which drives the integrator and trigger from ideal c
 
 ## On the drawn generator and start-up
 
-`make crossings-extracted` runs `signoff sim benches/crossings.toml startup dcsweep headroom --corner CROSSINGS -j 4 --out build/crossings_extracted` on the extracted generator and start-up (the integrator and trigger stay on the schematic, as they are not drawn) and collects build/crossings_extracted/table.md. The tables below are its run of the 16 ss and ff crossings, where the drawn cells meet the rows at every crossing:
+`make crossings-extracted` runs `signoff sim benches/crossings.toml startup dcsweep headroom --corner CROSSINGS -j 4 --out build/crossings_extracted` on the extracted generator and start-up (the integrator and trigger stay on the schematic, as they are not drawn) and collects build/crossings_extracted/table.md. The tables below are its run of all 32 crossings on commit 1303ff5, the redrawn cells with the folded clamp A. That was before the integrator's dump followed the trip point, so the startup and headroom benches ran with the former fixed dump. The dcsweep bench then loaded the core with the whole integrator, whose DC loads were the I_REF mirror input and the dump diode that the bench now places by itself.
 
-| Row | Worst at the crossings, extracted | Where | Schematic | Limit |
-|---|---|---|---|---|
-| startup_time | 28.6 µs | ss_1v62_m40_rchigh | 28.7 µs | 50 µs |
-| no_zero_state | 0.158 µA | ff_1v62_125_rchigh and ff_1v98_125_rchigh | 0.158 µA | at least 0.1 µA |
+| Row | Worst at the crossings, extracted | Where | Limit |
+|---|---|---|---|
+| startup_time | 25.3 µs | sf_1v62_125_rchigh | 50 µs |
+| no_zero_state | 0.158 µA | ff_1v62_125_rchigh and ff_1v98_125_rchigh | at least 0.1 µA |
 
-| Crossing | t_start_us, extracted | i_min_ua, extracted |
-|---|---|---|
-| ss_1v62_m40_rclow | 20.75 | 0.3792 |
-| ss_1v62_m40_rchigh | 28.62 | 0.2845 |
-| ss_1v62_125_rclow | 20.12 | 0.2148 |
-| ss_1v62_125_rchigh | 22.06 | 0.1615 |
-| ss_1v98_m40_rclow | 16.88 | 0.3792 |
-| ss_1v98_m40_rchigh | 23.83 | 0.2845 |
-| ss_1v98_125_rclow | 16.54 | 0.2148 |
-| ss_1v98_125_rchigh | 20.38 | 0.1615 |
-| ff_1v62_m40_rclow | 19.62 | 0.3704 |
-| ff_1v62_m40_rchigh | 27.35 | 0.2779 |
-| ff_1v62_125_rclow | 18.67 | 0.2097 |
-| ff_1v62_125_rchigh | 21.16 | 0.1576 |
-| ff_1v98_m40_rclow | 16.26 | 0.3704 |
-| ff_1v98_m40_rchigh | 21.69 | 0.2779 |
-| ff_1v98_125_rclow | 15.75 | 0.2097 |
-| ff_1v98_125_rchigh | 20.69 | 0.1576 |
+Both rows are met where they were measured. The dcsweep runs at fs_1v62_m40_rchigh and fs_1v98_m40_rchigh gave no figure: at 1.42 V in the sweep up, gmin and source stepping failed and the fallback transient stopped with a singular matrix at a pnp emitter, so the sweep was aborted there and signoff sim marked the row not measured. The runs printed a least current of 0.277 µA from the points that were solved, which the table tool took at first. It now takes no figure from a run whose ngspice log holds an error, as signoff does. This miss was not mended. The generator and start-up at those crossings start in 20.5 and 21.1 µs in the startup bench, and the headroom bench finds the core running there.
 
-### headroom, extracted generator
+### startup, extracted
+
+| Crossing | t_start_us |
+|---|---|
+| ss_1v62_m40_rclow | 18.69 |
+| ss_1v62_m40_rchigh | 20.67 |
+| ss_1v62_125_rclow | 21.01 |
+| ss_1v62_125_rchigh | 25.05 |
+| ss_1v98_m40_rclow | 14.74 |
+| ss_1v98_m40_rchigh | 21.97 |
+| ss_1v98_125_rclow | 17.67 |
+| ss_1v98_125_rchigh | 22.35 |
+| ff_1v62_m40_rclow | 17.35 |
+| ff_1v62_m40_rchigh | 19.22 |
+| ff_1v62_125_rclow | 19.93 |
+| ff_1v62_125_rchigh | 24.2 |
+| ff_1v98_m40_rclow | 14.23 |
+| ff_1v98_m40_rchigh | 21.05 |
+| ff_1v98_125_rclow | 17.42 |
+| ff_1v98_125_rchigh | 22.35 |
+| sf_1v62_m40_rclow | 18.77 |
+| sf_1v62_m40_rchigh | 20.23 |
+| sf_1v62_125_rclow | 21.03 |
+| sf_1v62_125_rchigh | 25.29 |
+| sf_1v98_m40_rclow | 14.45 |
+| sf_1v98_m40_rchigh | 21.21 |
+| sf_1v98_125_rclow | 17.84 |
+| sf_1v98_125_rchigh | 22.68 |
+| fs_1v62_m40_rclow | 17.38 |
+| fs_1v62_m40_rchigh | 20.45 |
+| fs_1v62_125_rclow | 19.96 |
+| fs_1v62_125_rchigh | 23.98 |
+| fs_1v98_m40_rclow | 14.49 |
+| fs_1v98_m40_rchigh | 21.05 |
+| fs_1v98_125_rclow | 17.3 |
+| fs_1v98_125_rchigh | 22.16 |
+
+### dcsweep, extracted
+
+| Crossing | i_min_ua |
+|---|---|
+| ss_1v62_m40_rclow | 0.3377 |
+| ss_1v62_m40_rchigh | 0.2336 |
+| ss_1v62_125_rclow | 0.2149 |
+| ss_1v62_125_rchigh | 0.1616 |
+| ss_1v98_m40_rclow | 0.3377 |
+| ss_1v98_m40_rchigh | 0.2336 |
+| ss_1v98_125_rclow | 0.2149 |
+| ss_1v98_125_rchigh | 0.1616 |
+| ff_1v62_m40_rclow | 0.37 |
+| ff_1v62_m40_rchigh | 0.2775 |
+| ff_1v62_125_rclow | 0.2097 |
+| ff_1v62_125_rchigh | 0.1577 |
+| ff_1v98_m40_rclow | 0.37 |
+| ff_1v98_m40_rchigh | 0.2775 |
+| ff_1v98_125_rclow | 0.2097 |
+| ff_1v98_125_rchigh | 0.1577 |
+| sf_1v62_m40_rclow | 0.3036 |
+| sf_1v62_m40_rchigh | 0.2127 |
+| sf_1v62_125_rclow | 0.2117 |
+| sf_1v62_125_rchigh | 0.1592 |
+| sf_1v98_m40_rclow | 0.3036 |
+| sf_1v98_m40_rchigh | 0.2127 |
+| sf_1v98_125_rclow | 0.2117 |
+| sf_1v98_125_rchigh | 0.1592 |
+| fs_1v62_m40_rclow | 0.3746 |
+| fs_1v62_m40_rchigh | no figure |
+| fs_1v62_125_rclow | 0.2125 |
+| fs_1v62_125_rchigh | 0.1597 |
+| fs_1v98_m40_rclow | 0.3746 |
+| fs_1v98_m40_rchigh | no figure |
+| fs_1v98_125_rclow | 0.2125 |
+| fs_1v98_125_rchigh | 0.1597 |
+
+### headroom, extracted
 
 | Crossing | vds_tail_a_v | vds_tail_b_v | vds_pair_a_v | vds_pair_b_v | vsd_ptat_cascode_v | vsd_ref_cascode_v |
 |---|---|---|---|---|---|---|
-| ss_1v62_m40_rclow | 0.2223 | 0.2136 | 0.1075 | 0.1743 | 0.1895 | 0.3429 |
-| ss_1v62_m40_rchigh | 0.2336 | 0.2253 | 0.1177 | 0.1791 | 0.2132 | 0.4201 |
-| ss_1v62_125_rclow | 0.05531 | 0.04812 | 0.4465 | 0.6349 | 0.04871 | 0.1035 |
-| ss_1v62_125_rchigh | 0.06293 | 0.05511 | 0.4751 | 0.6501 | 0.09259 | 0.2261 |
-| ss_1v98_m40_rclow | 0.2234 | 0.214 | 0.4653 | 0.5339 | 0.2785 | 0.6976 |
-| ss_1v98_m40_rchigh | 0.2345 | 0.2258 | 0.4763 | 0.5385 | 0.3177 | 0.7762 |
-| ss_1v98_125_rclow | 0.05559 | 0.04836 | 0.8062 | 0.9947 | 0.1499 | 0.4595 |
-| ss_1v98_125_rchigh | 0.06324 | 0.05537 | 0.8345 | 1.01 | 0.2161 | 0.5824 |
-| ff_1v62_m40_rclow | 0.2529 | 0.2441 | 0.09935 | 0.1658 | 0.1755 | 0.4154 |
-| ff_1v62_m40_rchigh | 0.2643 | 0.2556 | 0.1085 | 0.17 | 0.2238 | 0.4861 |
-| ff_1v62_125_rclow | 0.07429 | 0.06506 | 0.4515 | 0.6411 | 0.07739 | 0.1861 |
-| ff_1v62_125_rchigh | 0.08425 | 0.07429 | 0.4773 | 0.6538 | 0.1308 | 0.3012 |
-| ff_1v98_m40_rclow | 0.2541 | 0.2443 | 0.4538 | 0.5227 | 0.296 | 0.7685 |
-| ff_1v98_m40_rchigh | 0.2652 | 0.2561 | 0.4644 | 0.5271 | 0.3603 | 0.8411 |
-| ff_1v98_125_rclow | 0.07462 | 0.06533 | 0.8102 | 0.9999 | 0.1369 | 0.5421 |
-| ff_1v98_125_rchigh | 0.08462 | 0.07461 | 0.8367 | 1.013 | 0.2619 | 0.6573 |
+| ss_1v62_m40_rclow | 0.2244 | 0.2132 | 1.135 | 0.1746 | 0.2042 | 0.3398 |
+| ss_1v62_m40_rchigh | 0.2356 | 0.2251 | 1.144 | 0.1793 | 0.1596 | 0.4185 |
+| ss_1v62_125_rclow | 0.05594 | 0.04809 | 1.208 | 0.6348 | 0.05012 | 0.1005 |
+| ss_1v62_125_rchigh | 0.06363 | 0.05508 | 1.23 | 0.65 | 0.09193 | 0.224 |
+| ss_1v98_m40_rclow | 0.2249 | 0.2139 | 1.495 | 0.5339 | 0.2777 | 0.6968 |
+| ss_1v98_m40_rchigh | 0.236 | 0.2257 | 1.505 | 0.5384 | 0.3174 | 0.7753 |
+| ss_1v98_125_rclow | 0.05621 | 0.04835 | 1.567 | 0.9946 | 0.1479 | 0.4563 |
+| ss_1v98_125_rchigh | 0.06392 | 0.05536 | 1.588 | 1.01 | 0.2151 | 0.5805 |
+| ff_1v62_m40_rclow | 0.2552 | 0.2436 | 1.111 | 0.1661 | 0.2324 | 0.4113 |
+| ff_1v62_m40_rchigh | 0.2663 | 0.2554 | 1.119 | 0.1704 | 0.2398 | 0.484 |
+| ff_1v62_125_rclow | 0.075 | 0.06502 | 1.184 | 0.641 | 0.0766 | 0.1839 |
+| ff_1v62_125_rchigh | 0.08504 | 0.07426 | 1.2 | 0.654 | 0.1306 | 0.2995 |
+| ff_1v98_m40_rclow | 0.2556 | 0.2443 | 1.469 | 0.5232 | 0.2918 | 0.7677 |
+| ff_1v98_m40_rchigh | 0.2667 | 0.2561 | 1.477 | 0.5273 | 0.3228 | 0.8407 |
+| ff_1v98_125_rclow | 0.07531 | 0.06532 | 1.543 | 1 | 0.198 | 0.5398 |
+| ff_1v98_125_rchigh | 0.08537 | 0.07458 | 1.559 | 1.013 | 0.2614 | 0.6556 |
+| sf_1v62_m40_rclow | 0.2608 | 0.2485 | 1.104 | 0.1136 | 0.1844 | 0.411 |
+| sf_1v62_m40_rchigh | 0.272 | 0.2606 | 1.112 | 0.1178 | 0.2165 | 0.4861 |
+| sf_1v62_125_rclow | 0.07929 | 0.06887 | 1.177 | 0.5885 | 0.07392 | 0.1784 |
+| sf_1v62_125_rchigh | 0.08979 | 0.07856 | 1.194 | 0.601 | 0.1287 | 0.2988 |
+| sf_1v98_m40_rclow | 0.2613 | 0.2498 | 1.462 | 0.4699 | 0.2813 | 0.7678 |
+| sf_1v98_m40_rchigh | 0.2725 | 0.2617 | 1.472 | 0.4761 | 0.3568 | 0.8433 |
+| sf_1v98_125_rclow | 0.0796 | 0.06918 | 1.536 | 0.9481 | 0.1946 | 0.5358 |
+| sf_1v98_125_rchigh | 0.09012 | 0.07889 | 1.552 | 0.9601 | 0.26 | 0.6549 |
+| fs_1v62_m40_rclow | 0.2176 | 0.2066 | 1.144 | 0.2289 | 0.1911 | 0.342 |
+| fs_1v62_m40_rchigh | 0.2287 | 0.2184 | 1.153 | 0.2337 | 0.2085 | 0.4178 |
+| fs_1v62_125_rclow | 0.05193 | 0.04454 | 1.214 | 0.6872 | 0.05154 | 0.1064 |
+| fs_1v62_125_rchigh | 0.05917 | 0.05109 | 1.236 | 0.7028 | 0.09279 | 0.2256 |
+| fs_1v98_m40_rclow | 0.2181 | 0.2073 | 1.504 | 0.5885 | 0.2834 | 0.6987 |
+| fs_1v98_m40_rchigh | 0.2292 | 0.219 | 1.513 | 0.5929 | 0.3208 | 0.7742 |
+| fs_1v98_125_rclow | 0.05218 | 0.04477 | 1.573 | 1.047 | 0.1521 | 0.4615 |
+| fs_1v98_125_rchigh | 0.05944 | 0.05135 | 1.594 | 1.062 | 0.2161 | 0.5816 |
 
 ## Figures on the schematic
 

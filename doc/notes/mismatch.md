@@ -1,6 +1,6 @@
 # Mismatch of the accuracy row
 
-The accuracy row corrects X at 27 °C with the slope of the fixed line and reads the error at -40, 0, 85 and 125 °C in both modes. CI draws 8 mismatch samples at each sign-off corner. The record below draws 100 at tt and 30 at each of ss_cold and ff_hot, on the schematic with the kit's mismatch models. `make mismatch` also draws 30 at sf_cold. The table below predates the folded clamp A, except its sf_cold row, which is of the folded clamp.
+The accuracy row corrects X at 27 °C with the slope of the fixed line and reads the error at -40, 0, 85 and 125 °C in both modes. CI draws 8 mismatch samples at each sign-off corner. The record below draws 100 at tt and 30 at each of ss_cold and ff_hot, on the schematic with the kit's mismatch models. `make mismatch` also draws 30 at sf_cold. The table below predates the folded clamp A, except its sf_cold row, which is of the folded clamp. Every row predates the integrator's dump that follows the trip point and the fixed line regenerated with it, and `make mismatch` has not been run on them: its 190 samples, about 7.7 CPU-hours at the 2.4 CPU-minutes a sample of the crossing note, did not fit beside the sign-off runs of that change. The sign-off's own 8 samples at each corner are the only mismatch figures of the present design.
 
 You make it with `make mismatch`, which runs `signoff sim signoff/nevtik.toml accuracy --schematic --samples N --corner C -j $(MISMATCH_JOBS) --out build/mismatch/C` (3 jobs unless told) for each corner and collects the samples with tools/mismatch_table.py. The collector reads each sample's waveforms through the accuracy bench's own post-processing (benches/post.py), so every seed is read with the same windows. Sample N runs with ngspice's seed N.
 

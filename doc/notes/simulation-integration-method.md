@@ -17,3 +17,5 @@ At 50 ns every X moves by at most 2e-5 (0.007 °C) and the row's figure by at mo
 ## CI time with four corners
 
 `.ci/run` on a clean clone of 1b94f9b with an empty HOME took 2,562 s (42.7 minutes) on 8 cores, over the 30 minutes that CI must keep: 3.7 minutes for the fresh-clone `make main` and `make test`, about 4 minutes to build and test, and 2,561 s for the two sign-off runs side by side. The nevtik run spent 1,851 s on its rows and 358 s on its faults. The project row accuracy_sf_cold runs its 8 samples after every other row, at about 3 minutes each on the extracted generator, and its samples started only when the locked rows were done, so that row and the faults' model runs set the end. A helper's simulations shared the machine for the first minutes of the run. The CPU time was not measured.
+
+The run on a clean clone of c40fc5e, the present design, with an empty HOME and no other load, took 2,567 s (42.8 minutes) and 255 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`), against the 30 minutes and 200 CPU-minutes that CI must keep. Both configurations ended in SIGNOFF PASS, each after 2,566 s side by side. The fresh-clone `make main` and `make test` took 184 s and 38 s. The CI budget is not met. The accuracy rows alone take about 32 samples of 4.5 CPU-minutes, and the dcsweep bench runs at every corner in both configurations, most of its time in ngspice's fallbacks at cold. No remedy was built in this change.
