@@ -139,7 +139,9 @@ The sign-off corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resis
 Operation
 ---------
 
-After you release rst_n, the counter waits HOLD_OFF_CYCLES clock cycles before it serves any conversion, because X needs up to 94.2 µs after the start of the supply ramp to settle within 0.1 °C (ss_cold, schematic, settling bench). A request made during the hold-off is kept and served when the hold-off ends, so you can raise start as soon as reset is released.
+After you release rst_n, the counter waits HOLD_OFF_CYCLES clock cycles before it serves any conversion, because X settles over the first few periods after the supply ramp. At ss_cold the drawn generator is still settling when the hold-off ends, and the first fast window still reads within 0.1 °C of a settled one (first-window row). A request made during the hold-off is kept and served when the hold-off ends, so you can raise start as soon as reset is released.
+
+Release rst_n only once VDDA is within 1.62 V to 1.98 V, because the hold-off counts from that release.
 
 To read the temperature:
 
@@ -230,12 +232,12 @@ Modes and timing
    * - Conversion time from start to done, tt, ss_cold, ff_hot, sf_cold
      - 86.9 µs, 118.7 µs, 54.0 µs, 65.5 µs (same mode as before)
      - 1131 µs, 1371 µs, 688 µs, 843 µs (after a fast conversion)
-   * - Longest conversion time over the temperature grid, every start changing the mode, tt, ss_cold, ff_hot, sf_cold (model)
+   * - Longest conversion time at the corner's temperature (a grid of ±0.7 °C), every start changing the mode, tt, ss_cold, ff_hot, sf_cold (model)
      - 95.9 µs, 134.2 µs, 58.9 µs, 75.1 µs
      - 1148 µs, 1344 µs, 667 µs, 828 µs
-   * - Resolution, worst σ of 64 readings over the temperature grid, tt, ss_cold, ff_hot, sf_cold (model)
-     - 0.089 °C, 0.046 °C, 0.170 °C, 0.084 °C
-     - 0.0130 °C, 0.0094 °C, 0.0265 °C, 0.0139 °C
+   * - Resolution, worst σ of 64 readings at the corner's temperature (a grid of ±0.7 °C), tt, ss_cold, ff_hot, sf_cold (model)
+     - 0.089 °C, 0.046 °C, 0.170 °C, 0.084 °C (jitter only, a lower bound)
+     - 0.0130 °C, 0.0094 °C, 0.0265 °C, 0.0139 °C (jitter only, a lower bound)
 
 The time from the release of rst_n to the first valid reading, with start raised at once in fast mode, is 201.4 µs at tt, 237.3 µs at ss_cold, 169.8 µs at ff_hot and 182.8 µs at sf_cold. It is the hold-off of 120 µs, the wait for the first edge of osc and four periods.
 
@@ -301,11 +303,11 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
    * - Fast mode resolution and conversion time
      - 0.25 °C, 150 µs
      -
-     - 0.089 / 0.046 / 0.170 / 0.084 °C, 95.9 / 134.2 / 58.9 / 75.1 µs
+     - 0.089 / 0.046 / 0.170 / 0.084 °C (jitter only, a lower bound), 95.9 / 134.2 / 58.9 / 75.1 µs
    * - Fine mode resolution and conversion time
      - 0.05 °C, 2 ms
      -
-     - 0.0130 / 0.0094 / 0.0265 / 0.0139 °C, 1148 / 1344 / 667 / 828 µs
+     - 0.0130 / 0.0094 / 0.0265 / 0.0139 °C (jitter only, a lower bound), 1148 / 1344 / 667 / 828 µs
    * - Model X against the transistors' X, worse of both modes
      - 0.001
      -
@@ -345,11 +347,11 @@ tools/plots.py makes these plots from the run folders of ``signoff sim`` or ``si
 Limits of this datasheet
 ------------------------
 
-Every row of the specification is met at the four sign-off corners. The following are stated plainly because they bound what the figures cover:
+Every row of the specification is met at the four sign-off corners, the two resolution rows on the trigger's jitter estimate alone. The following are stated plainly because they bound what the figures cover:
 
 - The integrator and the trigger are not drawn. Their figures come from their schematics with estimated wire loads, in every column called extracted.
 - The counter is timed with the kit's Liberty at the slow corner (ss, 1.60 V, -40 °C) and the fast corner (ff, 1.95 V, -40 °C). The kit has no sky130_fd_sc_hd Liberty above 100 °C, so its timing at 125 °C is not covered.
-- The resolution rows rest on a thermal jitter estimated from .noise of the trigger. It leaves out the current noise integrated on C, the generator's noise and flicker noise, and a much smaller jitter would let lock-in of the period to the clock show more (doc/notes/model.md).
+- The resolution rows rest on a thermal jitter estimated from .noise of the trigger. It leaves out the current noise integrated on C, the generator's noise and flicker noise, and a much smaller jitter would let lock-in of the period to the clock show more (doc/notes/model.md). The generator's current noise, flicker included, is the larger part in fine mode. An estimate from .noise of I_PTAT / I_REF at the integrator's inputs, which no bench of the project makes, shows that with it fine mode at sf_cold fails the 0.05 °C limit.
 - The counter's power comes from OpenSTA's activity assumptions, not from a simulated activity file (doc/notes/flow.md).
 - The plots were drawn before clamp A was folded and before the integrator's dump followed the trip point, and were not drawn again.
 - The crossings of the ranges beyond the sign-off corners are recorded for the drawn generator and start-up only, and the long mismatch record predates the present design (doc/notes/crossings.md, doc/notes/mismatch.md).

@@ -152,3 +152,8 @@ The plan was reviewed before design started, by reviewers who had only the speci
      - fatal
      - The lock adds the corner sf_cold, and a project row holds accuracy there, because the locked row names three corners. Clamp A is a folded cascode: pfet sources near VDDA feed the pair's drains, pfet cascodes fold the current into a wide-swing cascoded nmos mirror whose output is PG, and a fold kick starts its bias. VR1 - VE1 is within 0.01 mV at the four corners, loop A keeps at least 65.8°, and the supply current grows from 7.44 µA to 8.42 µA. On the schematic the worst of 30 mismatch seeds at sf_cold is 1.03 °C, where 8 seeds of the old clamp read 20.8 °C to 22.8 °C. The crossing grid with sf and fs was not run again on the folded clamp.
      - accuracy, accuracy_sf_cold, function_corners and every other row at sf_cold, doc/notes/mismatch.md
+   * - 35
+     - Resolution figures left out the generator's current noise, the hold-off rested on a stale settling time, and the datasheet omitted when to release rst_n and what the temperature grid covers.
+     - moderate
+     - README, datasheet and notes say so.
+     - datasheet, Limits

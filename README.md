@@ -55,10 +55,10 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
 | Reading from the counter's counts at the corner's own temperature, no correction | 1 °C at tt, 10 °C elsewhere | 0.039 / 0.231 / 0.322 / 0.367 °C | met |
 | X over the counter's first window after power-up against a settled window (project row) | 0.1 °C | 0.0015 / 0.0012 / 0.0045 / 0.0010 °C | met |
 | Counter's counts against the counts from the OSC crossings, per edge (project row) | 1 count | 0 / 0 / 0 / 0 | met |
-| Fast mode resolution, worst σ of 64 readings over a 0.05 °C grid (model) | 0.25 °C | 0.089 / 0.046 / 0.170 / 0.084 °C | met, on the model's parameters below |
-| Fast mode conversion time, with a change of mode (model) | 150 µs | 95.9 / 134.2 / 58.9 / 75.1 µs | met |
-| Fine mode resolution (model) | 0.05 °C | 0.0130 / 0.0094 / 0.0265 / 0.0139 °C | met, on the model's parameters below |
-| Fine mode conversion time, with a change of mode (model) | 2 ms | 1148 / 1344 / 667 / 828 µs | met |
+| Fast mode resolution (model), worst σ of 64 readings at the corner's temperature (a grid of ±0.7 °C) | 0.25 °C | 0.089 / 0.046 / 0.170 / 0.084 °C (jitter only, a lower bound) | met on the trigger's jitter alone, with the model's parameters below |
+| Fast mode conversion time (model), with a change of mode, at the corner's temperature (a grid of ±0.7 °C) | 150 µs | 95.9 / 134.2 / 58.9 / 75.1 µs | met |
+| Fine mode resolution (model), worst σ of 64 readings at the corner's temperature (a grid of ±0.7 °C) | 0.05 °C | 0.0130 / 0.0094 / 0.0265 / 0.0139 °C (jitter only, a lower bound) | met on the trigger's jitter alone, with the model's parameters below |
+| Fine mode conversion time (model), with a change of mode, at the corner's temperature (a grid of ±0.7 °C) | 2 ms | 1148 / 1344 / 667 / 828 µs | met |
 | Model X against the transistors' X, worse of both modes | 0.001 | 3.7e-5 / 1.2e-4 / 8.6e-5 / 2.1e-4 | met |
 | Counter testbench failures | 0 | 0 | met |
 | Counter routing violations, worst setup and hold slack at the slow and fast corners with 5% derate | 0, ≥ 0 ns, ≥ 0 ns | 0 violations, 1.651 ns, 0.105 ns | met |
@@ -67,7 +67,7 @@ The model bench solves the generator's operating point one temperature at a time
 
 The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.0223e-3 per °C and X at 27 °C of 0.96730 (fast) and 0.96698 (fine). The schematic writes every unit as the device that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md).
 
-Beyond the sign-off corners, `make crossings` runs the blocks' short benches on the schematic at the 32 crossings of the ranges (ss, ff, sf and fs) and the accuracy bench at the eight 1.62 V, -40 °C crossings, `make crossings-extracted` runs startup, dcsweep and headroom on the drawn cells there, and `make mismatch` runs the accuracy row over 100 seeds at tt and 30 at each other corner. Their records are in doc/notes (crossings.md, headroom.md, mismatch.md, settling.md). Only the extracted crossing record is of the redrawn generator and start-up with the folded clamp A, and it ran before the integrator's dump followed the trip point. The schematic crossing record and the mismatch record predate the present design and were not run again (doc/notes/crossings.md, doc/notes/mismatch.md).
+Beyond the sign-off corners, `make crossings` runs the blocks' short benches on the schematic at the 32 crossings of the ranges (ss, ff, sf and fs) and the accuracy bench at the eight 1.62 V, -40 °C crossings, `make crossings-extracted` runs startup, dcsweep and headroom on the drawn cells there, and `make mismatch` runs the accuracy row over 100 seeds at tt and 30 at each other corner. Their records are in doc/notes (crossings.md, headroom.md, mismatch.md, settling.md). Only the extracted crossing record is of the redrawn generator and start-up with the folded clamp A, and it ran before the integrator's dump followed the trip point. The schematic crossing record, the mismatch record and the settling record predate the present design and were not run again (doc/notes/crossings.md, doc/notes/mismatch.md, doc/notes/settling.md).
 
 ## Set-up
 

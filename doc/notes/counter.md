@@ -51,7 +51,7 @@ The readout rejects counts of 2^18 − 1 as saturated. The longest fine count in
 
 rst_n low clears count_high, count_low, done and sel_fine at once, without a clock, and restarts the hold-off timer. sel_fine resets low, so the oscillator always powers up with C alone. The release of rst_n passes two flip-flops, and the timer then counts HOLD_OFF_CYCLES cycles. A request kept over the hold-off is served at the (HOLD_OFF_CYCLES + 2)th rising edge after the first edge that sees rst_n high, which is 120.02 µs at the default and 100 MHz.
 
-The default of 12000 cycles (120 µs) comes from the settling record of the transistor circuit (the design note "Settling of X after power-up"). The slowest settling to 0.1 °C there is 94.2 µs from the start of the supply ramp, at ss, 1.62 V and -40 °C with resistors and capacitors high. The hold-off counts from the release of reset, which can come no earlier than the start of the ramp, so the margin is at least 25.8 µs (27%) for mismatch and wiring.
+The default of 12000 cycles (120 µs) was set from the settling record of the transistor circuit (the design note "Settling of X after power-up"), which predates the folded clamp A. X settles over the first few periods after the supply ramp. At ss_cold the drawn generator is still settling when the hold-off ends, and the first fast window still reads within 0.1 °C of a settled one (first-window row). The hold-off counts from the release of reset, so the datasheet asks for rst_n to be released only once VDDA is within its range.
 
 The first valid reading after reset comes when the hold-off has ended and the first conversion has run. With the conversion times of the first landing at ss_cold (architecture, "Measured on the first landing", schematic), a fast first conversion ends at most about 240 µs after rst_n rises (120 µs of hold-off, at most 14.9 µs for the first edge and 105 µs for four periods). A fine first conversion changes the mode, so it waits for a second edge and ends at most about 1.43 ms after rst_n rises.
 

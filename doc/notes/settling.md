@@ -26,8 +26,8 @@ The bench runs with reltol at 1e-4. At the default of 1e-3 the X of single perio
 | crossing | ff | 1.98 V | 125 °C | low | 45.4 µs | 1.2602 |
 | crossing | ff | 1.98 V | 125 °C | high | 51.1 µs | 1.2585 |
 
-The figures come from the present netlists, after the clamp tails were written as their drawn fingers: the three sign-off corners from `signoff sim benches/crossings.toml settling headroom --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/corners_sch`, and the 16 crossings from `make crossings`.
+The table predates the folded clamp A and was not run again on the present design. Its figures come from the netlists after the clamp tails were written as their drawn fingers and before clamp A was folded: the three sign-off corners from `signoff sim benches/crossings.toml settling headroom --corner tt,ss_cold,ff_hot --schematic -j 2 --out build/corners_sch`, and the 16 crossings from `make crossings`.
 
-The slowest case is ss at 1.62 V and -40 °C with resistors and capacitors high (ss_cold), at 94.2 µs, where one period lasts 27 µs. The benches therefore read fast mode from 110 µs (FAST_FROM in benches/post.py), and SEL rises at 220 µs in the main, linearity, accuracy and current benches, so that ss_cold still has three to four whole fast periods in its window. The counter's hold-off before its first conversion must cover at least 95 µs from the start of the supply ramp, and more where mismatch or the extracted layout slow the settling.
+The slowest case is ss at 1.62 V and -40 °C with resistors and capacitors high (ss_cold), at 94.2 µs, where one period lasts 27 µs. The benches therefore read fast mode from 110 µs (FAST_FROM in benches/post.py), and SEL rises at 220 µs in the main, linearity, accuracy and current benches, so that ss_cold still has three to four whole fast periods in its window. The counter's hold-off of 120 µs was set from this record.
 
 Moving SEL from 140 µs to 220 µs lengthens each run by 80 µs (main, linearity and accuracy from 600 µs to 680 µs, current from 450 µs to 530 µs), and reltol at 1e-4 costs about 17% more per simulated microsecond. One temperature of the accuracy bench at tt took about 17 s before and 23 s after on this machine under shared load, so the eight-sample accuracy row grows from about 34 to about 45 core-minutes over the three corners. The fixed line's twelve temperatures now run side by side in tools/make_line.py, which took 99 s on five cores in place of about 4.5 minutes in one ngspice.
