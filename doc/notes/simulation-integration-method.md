@@ -21,3 +21,5 @@ At 50 ns every X moves by at most 2e-5 (0.007 °C) and the row's figure by at mo
 The run on a clean clone of c40fc5e, the present design, with an empty HOME and no other load, took 2,567 s (42.8 minutes) and 255 CPU-minutes of user time (`/usr/bin/time` around `.ci/run`), against the 30 minutes and 200 CPU-minutes that CI must keep. Both configurations ended in SIGNOFF PASS, each after 2,566 s side by side. The fresh-clone `make main` and `make test` took 184 s and 38 s. The CI budget is not met. The accuracy rows alone take about 32 samples of 4.5 CPU-minutes, and the dcsweep bench runs at every corner in both configurations, most of its time in ngspice's fallbacks at cold. No remedy was built in this change.
 
 The same netlists on a slower host (2.0 GHz Xeon, 8 cores), `.ci/run` on a clean clone of dae298e with an empty HOME and no other load, took 6,891 s (115 minutes) and 706 CPU-minutes of user time, about 2.8 times the figures above. The fresh-clone `make main` and `make test` took 789 s and 88 s. Every row gave the same figure as on c40fc5e except nonlinearity, whose linearity run at tt had done 7 of its 12 temperatures when the default 30-minute time-out ended it, so the nevtik run ended in SIGNOFF FAIL. nevtik_core ended in SIGNOFF PASS, but its dcsweep run at ss_cold took 28.5 minutes. The linearity, accuracy and drawn-core dcsweep benches now allow 60 minutes a run (`minutes` in their [[bench]] entries). That only keeps a slow host from failing a row by its time-out. CI's own limit of 120 minutes a run is nearly reached on such a host, and the 30-minute, 200-CPU-minute budget is missed by far more than on the faster one.
+
+With those time-outs, `.ci/run` on a clean clone of 237cd92 on the same host, with an empty HOME and no other load, exited 0 after 7,007 s (116.8 minutes) and 755 CPU-minutes of user time, with both configurations in SIGNOFF PASS and every figure as on c40fc5e. The linearity run at tt took 31.5 minutes. That leaves 193 s below CI's 120-minute limit, so on this host a slightly slower run would not finish in time.
