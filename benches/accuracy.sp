@@ -16,6 +16,10 @@ cosc osc 0 10f
 * period scatters by up to 0.5 C at ff, 125 C
 .options reltol=1e-4
 
+* Solve with KLU, which runs the whole-circuit transient about a seventh faster
+* than Sparse 1.3 and moves X by at most 2e-5 (doc/notes/simulation-integration-method.md)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -23,11 +27,12 @@ set wr_vecnames
 save v(osc) v(sel)
 
 * run both modes at each temperature
-* A 50 ns step ceiling reads X within 2e-5 of a 20 ns one and runs in 60% of
-* the time, which the sign-off's samples need (doc/notes/simulation-integration-method.md).
+* A 100 ns step ceiling with KLU runs in two thirds of the time of a 50 ns one
+* with Sparse 1.3, which the sign-off's samples need, and moves X by at most
+* 3.4e-5 (0.011 C) (doc/notes/simulation-integration-method.md)
 foreach celsius -40 0 27 85 125
   option temp=$celsius
-  tran 50n 680u
+  tran 100n 680u
   wrdata accuracy_{$celsius}.txt v(osc) v(sel)
   destroy all
 end

@@ -16,12 +16,18 @@ cosc osc 0 10f
 * period scatters by up to 0.5 C at ff, 125 C
 .options reltol=1e-4
 
+* Solve with KLU, which runs the whole-circuit transient about a seventh faster
+* than Sparse 1.3 and moves X by at most 2e-5 (doc/notes/simulation-integration-method.md)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* A 50 ns step ceiling, as in the accuracy deck, where it reads X within 2e-5
+* of a 20 ns one (doc/notes/simulation-integration-method.md)
 save v(osc) v(sel) i(vsup)
-tran 20n 530u
+tran 50n 530u
 let idd = -i(vsup)
 wrdata current_wave.txt v(osc) v(sel) idd
 .endc

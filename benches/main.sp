@@ -34,6 +34,10 @@ rfinished finished 0 1meg
 * period scatters by up to 0.5 C at ff, 125 C
 .options reltol=1e-4
 
+* Solve with KLU, which runs the whole-circuit transient about a seventh faster
+* than Sparse 1.3 and moves X by at most 2e-5 (doc/notes/simulation-integration-method.md)
+.options klu
+
 * Stop once the wrapper has the last conversion's counts
 * The stop time only bounds a counter that never finishes.
 .control

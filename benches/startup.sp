@@ -12,12 +12,17 @@ rsel seldrv sel 1k
 xdut vdda 0 sel osc nevtik_analog
 cosc osc 0 10f
 
+* Solve with KLU, which runs the whole-circuit transient about a seventh faster
+* than Sparse 1.3 and moves X by at most 2e-5 (doc/notes/simulation-integration-method.md)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* A 50 ns step ceiling, against the 50 us limit of the first turn
 save v(osc)
-tran 20n 300u
+tran 50n 300u
 wrdata startup_wave.txt v(osc)
 .endc
 .end

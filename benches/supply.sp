@@ -21,14 +21,20 @@ vlevel level 0 {vdd}
 * period scatters by up to 0.5 C at ff, 125 C
 .options reltol=1e-4
 
+* Solve with KLU, which runs the whole-circuit transient about a seventh faster
+* than Sparse 1.3 and moves X by at most 2e-5 (doc/notes/simulation-integration-method.md)
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * read the fast period at 1.62 V
+* A 50 ns step ceiling, as in the accuracy deck, where it reads X within 2e-5
+* of a 20 ns one (doc/notes/simulation-integration-method.md)
 save v(osc) v(level)
-tran 20n 160u
+tran 50n 160u
 let high = v(level)[0]
 let half = high/2
 meas tran first_rise when v(osc)=$&half rise=1 td=40u
@@ -53,7 +59,7 @@ alter @vsel[pwl] = [ 0 0 $&sel_rise 0 $&sel_high $&high ]
 
 * run the steps
 save v(osc) v(sel) v(vsup)
-tran 20n $&stop
+tran 50n $&stop
 wrdata supply_wave.txt v(osc) v(sel) v(vsup)
 .endc
 .end

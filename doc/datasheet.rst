@@ -246,7 +246,7 @@ The counts, conversion times and the time to the first reading above come from t
 Electrical characteristics
 --------------------------
 
-Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all four corners. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. All figures come from one ``signoff run signoff/nevtik.toml``, made by ``.ci/run`` on a clean clone of commit c40fc5e with an empty HOME. The least current of the DC sweep at ss_cold is a lower bound, because the sweep's fallback transient ended there before the core had started (doc/notes/generator-cold-headroom.md).
+Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all four corners. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. All figures come from one ``signoff run signoff/nevtik.toml``, made by ``.ci/run`` on a clean clone of commit c40fc5e with an empty HOME. The benches have since moved to KLU and longer step ceilings, which moved the figures at tt by at most 0.013 °C (doc/notes/simulation-integration-method.md). The least current of the DC sweep at ss_cold is a lower bound, because the sweep's fallback transient ended there before the core had started (doc/notes/generator-cold-headroom.md).
 
 .. list-table::
    :header-rows: 1

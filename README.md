@@ -37,7 +37,7 @@ The counter's ports, its sequence and the readout are in the datasheet, doc/data
 
 ## Results
 
-The figures below come from one `signoff run signoff/nevtik.toml` of the present netlists, drawings, model and logic, made by `.ci/run` on a clean clone of c40fc5e with an empty HOME, the commit whose netlists, benches and drawings are the present ones. It simulates the generator and the start-up from their drawn layouts with extracted capacitance (signoff/nevtik_core.toml judges their DRC, LVS and no_zero_state, SIGNOFF PASS in the same run). The integrator and the trigger are not drawn yet, so they stay on their schematics and the sign-off's table marks the rows "met on the schematic". The stability bench breaks the loops inside the generator, so it simulates the generator's schematic. The model rows run the real-number oscillator model with the counter in Verilator on block simulations of the same view (doc/notes/model.md), and the logic rows the counter's Icarus testbench and its stock OpenROAD flow on sky130hd (doc/notes/counter.md, doc/notes/flow.md).
+The figures below come from one `signoff run signoff/nevtik.toml` of the present netlists, drawings, model and logic, made by `.ci/run` on a clean clone of c40fc5e with an empty HOME, the commit whose netlists and drawings are the present ones. Since that run the long transient benches solve with KLU and take longer step ceilings, so that CI keeps its time limit, and at tt that moved the accuracy, supply, main, start-up and current figures by at most 0.013 °C, 0.1 µs and 0.01 µA (doc/notes/simulation-integration-method.md). It simulates the generator and the start-up from their drawn layouts with extracted capacitance (signoff/nevtik_core.toml judges their DRC, LVS and no_zero_state, SIGNOFF PASS in the same run). The integrator and the trigger are not drawn yet, so they stay on their schematics and the sign-off's table marks the rows "met on the schematic". The stability bench breaks the loops inside the generator, so it simulates the generator's schematic. The model rows run the real-number oscillator model with the counter in Verilator on block simulations of the same view (doc/notes/model.md), and the logic rows the counter's Icarus testbench and its stock OpenROAD flow on sky130hd (doc/notes/counter.md, doc/notes/flow.md).
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low) and sf_cold (sf, 1.62 V, -40 °C, resistors and capacitors low). Each cell gives tt / ss_cold / ff_hot / sf_cold where the row holds at all four. Rows that are not met stand in `signoff/pending`, which CI prints, and the sign-off's verdict is SIGNOFF OPEN while they do.
 
