@@ -198,7 +198,7 @@ The readout forms X from the counts and reads it on one fixed line:
      - 3.0223e-3 per °C
      - 3.0223e-3 per °C
    * - X at 27 °C (X27)
-     - 0.96730
+     - 0.96729
      - 0.96698
 
 Without correction, a part reads within the function rows' limits below. For the one-point correction, measure X of your part at a known 27 °C in each mode you use, and pass it as X27. Only a constant shift of X is removed, and the slope stays the typical one.
@@ -227,8 +227,8 @@ Modes and timing
      - 4
      - 16
    * - Half clock counts of the high phase, tt, ss_cold, ff_hot, sf_cold
-     - 7836, 12137, 4182, 6690
-     - 109843, 143062, 55508, 88116
+     - 7836, 12136, 4181, 6689
+     - 109844, 143061, 55507, 88115
    * - Conversion time from start to done, tt, ss_cold, ff_hot, sf_cold
      - 86.9 µs, 118.7 µs, 54.0 µs, 65.5 µs (same mode as before)
      - 1131 µs, 1371 µs, 688 µs, 843 µs (after a fast conversion)
@@ -239,14 +239,14 @@ Modes and timing
      - 0.089 °C, 0.046 °C, 0.170 °C, 0.084 °C (jitter only, a lower bound)
      - 0.0130 °C, 0.0094 °C, 0.0265 °C, 0.0139 °C (jitter only, a lower bound)
 
-The time from the release of rst_n to the first valid reading, with start raised at once in fast mode, is 201.4 µs at tt, 237.3 µs at ss_cold, 169.8 µs at ff_hot and 182.8 µs at sf_cold. It is the hold-off of 120 µs, the wait for the first edge of osc and four periods.
+The time from the release of rst_n to the first valid reading, with start raised at once in fast mode, is 201.4 µs at tt, 237.3 µs at ss_cold, 169.8 µs at ff_hot and 182.9 µs at sf_cold. It is the hold-off of 120 µs, the wait for the first edge of osc and four periods.
 
 The counts, conversion times and the time to the first reading above come from the sign-off run named under Electrical characteristics. They come from the main bench, which runs the whole macro as transistors (generator and start-up extracted, integrator and trigger schematic) with the counter in Icarus through ngspice's d_cosim: ``signoff sim signoff/nevtik.toml main --corner tt,ss_cold,ff_hot,sf_cold``. In that bench the supply ramps to VDDA in 10 µs through 10 Ω, rst_n is released 0.1 µs after the ramp starts, start is raised in fast mode at once, and each later conversion (a settled fast one, then a fine one) is requested when done rises. SEL is driven with 2 ns edges through 1 kΩ.
 
 Electrical characteristics
 --------------------------
 
-Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all four corners. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. All figures come from one ``signoff run signoff/nevtik.toml``, made by ``.ci/run`` on a clean clone of commit c40fc5e with an empty HOME. The benches have since moved to KLU and longer step ceilings, which moved the figures at tt by at most 0.013 °C (doc/notes/simulation-integration-method.md). The least current of the DC sweep at ss_cold is a lower bound, because the sweep's fallback transient ended there before the core had started (doc/notes/generator-cold-headroom.md).
+Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all four corners. Extracted figures simulate the drawn generator and start-up with extracted capacitance, and the integrator and trigger from their schematics, because they are not drawn yet. All figures come from one ``signoff run signoff/nevtik.toml``, made by ``.ci/run`` on a clean clone of commit 8a5cacd with an empty HOME. The least current of the DC sweep at ss_cold is a lower bound, because the sweep's fallback transient ended there before the core had started (doc/notes/generator-cold-headroom.md).
 
 .. list-table::
    :header-rows: 1
@@ -258,19 +258,19 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
      - Model
    * - Nonlinearity of X against its best-fit line, -40 °C to 125 °C, tt
      - ±1.5 °C
-     - 0.169 °C
+     - 0.164 °C
      -
    * - Error after the 27 °C correction, worst of 8 mismatch samples
      - ±3 °C
-     - 1.76 / 2.08 / 1.45 / 1.87 °C
+     - 1.74 / 2.08 / 1.45 / 1.86 °C
      -
    * - Shift for a 1.62 V to 1.98 V supply step at 27 °C
      - 0.5 °C
-     - 0.074 / 0.079 / 0.066 / 0.282 °C
+     - 0.066 / 0.074 / 0.066 / 0.285 °C
      -
    * - The same step at -40 °C and at 125 °C
      - 0.5 °C
-     - 0.062 / 0.052 / 0.121 / 0.308 °C and 0.248 / 0.245 / 0.293 / 0.138 °C
+     - 0.071 / 0.054 / 0.125 / 0.314 °C and 0.248 / 0.229 / 0.280 / 0.141 °C
      -
    * - VDDA current at 27 °C and 1.8 V, tt
      - 30 µA
@@ -278,7 +278,7 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
      -
    * - Start-up, first accepted high-to-low turn of OSC after a 10 µs ramp
      - 50 µs
-     - 19.6 / 20.7 / 17.4 / 18.8 µs
+     - 19.7 / 20.7 / 17.5 / 18.8 µs
      -
    * - Least core current in the DC sweep, 1.62 V to 1.98 V
      - at least 0.1 µA
@@ -290,11 +290,11 @@ Each cell gives tt / ss_cold / ff_hot / sf_cold where the row is judged at all f
      -
    * - Reading at the corner's own temperature from the counter's counts, no correction
      - 1 °C at tt, 10 °C elsewhere
-     - 0.039 / 0.231 / 0.322 / 0.367 °C
+     - 0.032 / 0.203 / 0.428 / 0.408 °C
      -
    * - X over the counter's first window after power-up against a settled window
      - 0.1 °C
-     - 0.0015 / 0.0012 / 0.0045 / 0.0010 °C
+     - 0.0016 / 0.0022 / 0.0032 / 0.0006 °C
      -
    * - Largest difference between the counter's counts and the counts from the OSC crossings, per OSC edge
      - 1 count

@@ -37,23 +37,23 @@ The counter's ports, its sequence and the readout are in the datasheet, doc/data
 
 ## Results
 
-The figures below come from one `signoff run signoff/nevtik.toml` of the present netlists, drawings, model and logic, made by `.ci/run` on a clean clone of c40fc5e with an empty HOME, the commit whose netlists and drawings are the present ones. Since that run the long transient benches solve with KLU and take longer step ceilings, so that CI keeps its time limit, and at tt that moved the accuracy, supply, main, start-up and current figures by at most 0.013 °C, 0.1 µs and 0.01 µA (doc/notes/simulation-integration-method.md). It simulates the generator and the start-up from their drawn layouts with extracted capacitance (signoff/nevtik_core.toml judges their DRC, LVS and no_zero_state, SIGNOFF PASS in the same run). The integrator and the trigger are not drawn yet, so they stay on their schematics and the sign-off's table marks the rows "met on the schematic". The stability bench breaks the loops inside the generator, so it simulates the generator's schematic. The model rows run the real-number oscillator model with the counter in Verilator on block simulations of the same view (doc/notes/model.md), and the logic rows the counter's Icarus testbench and its stock OpenROAD flow on sky130hd (doc/notes/counter.md, doc/notes/flow.md).
+The figures below come from one `signoff run signoff/nevtik.toml` of the present netlists, drawings, model and logic, made by `.ci/run` on a clean clone of 8a5cacd with an empty HOME, the commit whose netlists, benches and drawings are the present ones. Its long transient benches solve with KLU and take longer step ceilings than before, so that CI keeps its time limit (doc/notes/simulation-integration-method.md). It simulates the generator and the start-up from their drawn layouts with extracted capacitance (signoff/nevtik_core.toml judges their DRC, LVS and no_zero_state, SIGNOFF PASS in the same run). The integrator and the trigger are not drawn yet, so they stay on their schematics and the sign-off's table marks the rows "met on the schematic". The stability bench breaks the loops inside the generator, so it simulates the generator's schematic. The model rows run the real-number oscillator model with the counter in Verilator on block simulations of the same view (doc/notes/model.md), and the logic rows the counter's Icarus testbench and its stock OpenROAD flow on sky130hd (doc/notes/counter.md, doc/notes/flow.md).
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ff_hot (ff, 1.98 V, 125 °C, resistors and capacitors low) and sf_cold (sf, 1.62 V, -40 °C, resistors and capacitors low). Each cell gives tt / ss_cold / ff_hot / sf_cold where the row holds at all four. Rows that are not met stand in `signoff/pending`, which CI prints, and the sign-off's verdict is SIGNOFF OPEN while they do.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Nonlinearity of X, -40 °C to 125 °C, tt | ±1.5 °C (stretch ±0.5 °C) | 0.169 °C | met |
-| Error after the 27 °C correction, worst of 8 mismatch samples | ±3 °C | 1.76 / 2.08 / 1.45 / 1.87 °C | met (sf_cold by the project row accuracy_sf_cold) |
-| Shift for a 1.62 V to 1.98 V supply step at 27 °C | 0.5 °C | 0.074 / 0.079 / 0.066 / 0.282 °C | met |
-| The same step at -40 °C (project row) | 0.5 °C | 0.062 / 0.052 / 0.121 / 0.308 °C | met |
-| The same step at 125 °C (project row) | 0.5 °C | 0.248 / 0.245 / 0.293 / 0.138 °C | met |
+| Nonlinearity of X, -40 °C to 125 °C, tt | ±1.5 °C (stretch ±0.5 °C) | 0.164 °C | met |
+| Error after the 27 °C correction, worst of 8 mismatch samples | ±3 °C | 1.74 / 2.08 / 1.45 / 1.86 °C | met (sf_cold by the project row accuracy_sf_cold) |
+| Shift for a 1.62 V to 1.98 V supply step at 27 °C | 0.5 °C | 0.066 / 0.074 / 0.066 / 0.285 °C | met |
+| The same step at -40 °C (project row) | 0.5 °C | 0.071 / 0.054 / 0.125 / 0.314 °C | met |
+| The same step at 125 °C (project row) | 0.5 °C | 0.248 / 0.229 / 0.280 / 0.141 °C | met |
 | Supply current at 27 °C and 1.8 V, tt | 30 µA (stretch 10 µA) | 8.61 µA | met |
-| Start-up, first confirmed high-to-low turn of OSC | 50 µs | 19.6 / 20.7 / 17.4 / 18.8 µs | met |
+| Start-up, first confirmed high-to-low turn of OSC | 50 µs | 19.7 / 20.7 / 17.5 / 18.8 µs | met |
 | Least core current in the DC sweep, 1.62 V to 1.98 V | at least 0.1 µA | 0.263 / 0.240 / 0.210 / 0.304 µA | met (ss_cold: a bound, see below) |
 | Worst phase margin of the generator's two loops | at least 45° | 67.9 / 65.8 / 61.0 / 68.1° | met |
-| Reading from the counter's counts at the corner's own temperature, no correction | 1 °C at tt, 10 °C elsewhere | 0.039 / 0.231 / 0.322 / 0.367 °C | met |
-| X over the counter's first window after power-up against a settled window (project row) | 0.1 °C | 0.0015 / 0.0012 / 0.0045 / 0.0010 °C | met |
+| Reading from the counter's counts at the corner's own temperature, no correction | 1 °C at tt, 10 °C elsewhere | 0.032 / 0.203 / 0.428 / 0.408 °C | met |
+| X over the counter's first window after power-up against a settled window (project row) | 0.1 °C | 0.0016 / 0.0022 / 0.0032 / 0.0006 °C | met |
 | Counter's counts against the counts from the OSC crossings, per edge (project row) | 1 count | 0 / 0 / 0 / 0 | met |
 | Fast mode resolution (model), worst σ of 64 readings at the corner's temperature (a grid of ±0.7 °C) | 0.25 °C | 0.089 / 0.046 / 0.170 / 0.084 °C (jitter only, a lower bound) | met on the trigger's jitter alone, with the model's parameters below |
 | Fast mode conversion time (model), with a change of mode, at the corner's temperature (a grid of ±0.7 °C) | 150 µs | 95.9 / 134.2 / 58.9 / 75.1 µs | met |
@@ -65,7 +65,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and 
 
 The model bench solves the generator's operating point one temperature at a time. At cold, ngspice's fallback when Newton's method fails is a 10 µs transient from power-up, which ends before the core has started, so the bench runs that transient for 1 ms and stops if a point lies off the curve of its neighbours (doc/notes/generator-cold-headroom.md). The integrator's dump level follows the trigger's upper trip point, so the IPTAT pin carries almost no charge per turn that moves with the supply (doc/notes/integrator-dump-level.md). The DC sweep's least current at ss_cold is taken at points where that same 10 µs fallback ended before the core had started, so it is a lower bound of the core's current there, not the current itself.
 
-The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.0223e-3 per °C and X at 27 °C of 0.96730 (fast) and 0.96698 (fine). The schematic writes every unit as the device that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md).
+The reading rows use the fixed line in `nevtik/fixed_line.py`, which `tools/make_line.py` generates from the typical schematic: a slope of 3.0223e-3 per °C and X at 27 °C of 0.96729 (fast) and 0.96698 (fine). The schematic writes every unit as the device that the layout draws, because the kit's models depend on each device's own width (doc/notes/generator-tail-fingers.md).
 
 Beyond the sign-off corners, `make crossings` runs the blocks' short benches on the schematic at the 32 crossings of the ranges (ss, ff, sf and fs) and the accuracy bench at the eight 1.62 V, -40 °C crossings, `make crossings-extracted` runs startup, dcsweep and headroom on the drawn cells there, and `make mismatch` runs the accuracy row over 100 seeds at tt and 30 at each other corner. Their records are in doc/notes (crossings.md, headroom.md, mismatch.md, settling.md). Only the extracted crossing record is of the redrawn generator and start-up with the folded clamp A, and it ran before the integrator's dump followed the trip point. The schematic crossing record, the mismatch record and the settling record predate the present design and were not run again (doc/notes/crossings.md, doc/notes/mismatch.md, doc/notes/settling.md).
 

@@ -52,3 +52,14 @@ The run on a clean clone of c40fc5e, the present design, with an empty HOME and 
 The same netlists on a slower host (2.0 GHz Xeon, 8 cores), `.ci/run` on a clean clone of dae298e with an empty HOME and no other load, took 6,891 s (115 minutes) and 706 CPU-minutes of user time, about 2.8 times the figures above. The fresh-clone `make main` and `make test` took 789 s and 88 s. Every row gave the same figure as on c40fc5e except nonlinearity, whose linearity run at tt had done 7 of its 12 temperatures when the default 30-minute time-out ended it, so the nevtik run ended in SIGNOFF FAIL. nevtik_core ended in SIGNOFF PASS, but its dcsweep run at ss_cold took 28.5 minutes. The linearity, accuracy and drawn-core dcsweep benches now allow 60 minutes a run (`minutes` in their [[bench]] entries). That only keeps a slow host from failing a row by its time-out. CI's own limit of 120 minutes a run is nearly reached on such a host, and the 30-minute, 200-CPU-minute budget is missed by far more than on the faster one.
 
 With those time-outs, `.ci/run` on a clean clone of 237cd92 on the same host, with an empty HOME and no other load, exited 0 after 7,007 s (116.8 minutes) and 755 CPU-minutes of user time, with both configurations in SIGNOFF PASS and every figure as on c40fc5e. The linearity run at tt took 31.5 minutes. That leaves 193 s below CI's 120-minute limit, so on this host a slightly slower run would not finish in time.
+
+With KLU and the longer step ceilings (the section above), `.ci/run` on a clean clone of 8a5cacd on the same host, with an empty HOME and no other load, exited 0 after 5,023 s (83.7 minutes) and 496 CPU-minutes of user time (`/usr/bin/time -v` around `.ci/run`), with both configurations in SIGNOFF PASS. The fresh-clone `make main` and `make test` took 319 s and 74 s. The nevtik rows took 3,482 s against 5,380 s, and its faults 901 s against 876 s. The CI budget of 30 minutes and 200 CPU-minutes is still missed, by factors of 2.8 and 2.5. What is left, from the run folders' file times:
+
+| Part | Runs | Time |
+|---|---|---|
+| accuracy samples, four corners | 32 | 279 CPU-minutes, 6.7 to 11.1 minutes a run |
+| dcsweep, both configurations | 7 | 85 CPU-minutes, 5 to 20 minutes a run |
+| linearity at tt | 1 | 21.4 minutes |
+| faults | 3 | 15 minutes of wall time, of which integrator_cap_unit is 900 s |
+
+The fault integrator_cap_unit reruns the model bench at the four corners two at a time, and the model's operating-point sweep of the generator at sf_cold took 6 minutes of that, in the 1 ms transient fallback at cold (doc/notes/generator-cold-headroom.md). The dcsweep runs spend most of their time in the sweep up from 0 V, where Newton's method fails at most points below about 0.4 V at cold and ngspice falls back to gmin stepping, source stepping and its transient operating point (scratch runs of the ss_cold deck with the sign-off's start-up file). Neither was changed here.
