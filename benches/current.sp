@@ -24,8 +24,8 @@ cosc osc 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* A 50 ns step ceiling, as in the accuracy deck, where it reads X within 2e-5
-* of a 20 ns one (doc/notes/simulation-integration-method.md)
+* A 50 ns step ceiling, which read X within 2e-5 of a 20 ns one in the
+* accuracy deck (doc/notes/simulation-integration-method.md)
 save v(osc) v(sel) i(vsup)
 tran 50n 530u
 let idd = -i(vsup)

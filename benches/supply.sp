@@ -31,8 +31,8 @@ set wr_singlescale
 set wr_vecnames
 
 * read the fast period at 1.62 V
-* A 50 ns step ceiling, as in the accuracy deck, where it reads X within 2e-5
-* of a 20 ns one (doc/notes/simulation-integration-method.md)
+* A 50 ns step ceiling, which read X within 2e-5 of a 20 ns one in the
+* accuracy deck (doc/notes/simulation-integration-method.md)
 save v(osc) v(level)
 tran 50n 160u
 let high = v(level)[0]
